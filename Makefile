@@ -1,0 +1,63 @@
+CELLS := rectifier_core reference divider ota shunt comparator output_cap
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/beiloft.toml
+PYTHON ?= python3
+CORNER ?= tt
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist schematic check-generated startup efficiency onset test unit signoff pending clean
+.DELETE_ON_ERROR:
+
+all: netlist
+
+# SCHEMATIC NETLISTS
+netlist: $(NETLISTS) build/iq_probes.inc
+
+QUIESCENT := xdut.xref xdut.xdiv xdut.xota xdut.xcmp
+
+build/iq_probes.inc: $(NETLISTS) cir/beiloft.spice benches/startup.sp meas/iq.py meas/netlist.py
+	$(PYTHON) meas/iq.py --emit --netlist benches/startup.sp --netlist cir/beiloft.spice \
+	    $(NETLISTS:%=--netlist %) $(QUIESCENT:%=--block %) > $@
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# GENERATED SCHEMATIC
+schematic:
+	$(PYTHON) xschem/gen_rectifier_core.py
+
+check-generated:
+	@mkdir -p build/generated
+	cp xschem/rectifier_core.sch xschem/rectifier_core.sym build/generated/
+	$(PYTHON) xschem/gen_rectifier_core.py
+	cmp xschem/rectifier_core.sch build/generated/rectifier_core.sch
+	cmp xschem/rectifier_core.sym build/generated/rectifier_core.sym
+
+# BENCHES WHILE DESIGNING
+startup: netlist
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+onset efficiency: netlist
+	signoff sim $(CONFIG) onset --corner $(CORNER)
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: check-generated netlist unit pending
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

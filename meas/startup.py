@@ -1,0 +1,189 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path[0] = str(Path(__file__).resolve().parents[1])
+
+from meas import wave
+from meas.wave import MeasureError
+
+SETTLE_WINDOW = 5e-6
+DRIFT_WINDOW = 10e-6
+DRIFT_LIMIT = 1e-3
+START_FRACTION = 0.95
+AMPLITUDE_DELAY = 2e-6
+AMPLITUDE_CYCLES = 10
+RECOVER_BAND = 0.01
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(
+        prog="startup.py",
+        description="Start-up figures of the rail and reference, or with --fade the rail's "
+                    "recovery from a carrier fade.")
+    parser.add_argument("file", help="wrdata or binary raw file of the run")
+    parser.add_argument("--time", default="time")
+    parser.add_argument("--vout", default="v(vout)")
+    parser.add_argument("--vref", default="v(vref)")
+    parser.add_argument("--pgood", default="v(pgood)")
+    parser.add_argument("--ready-b", default="v(ready_b)")
+    parser.add_argument("--vin", help="differential input column; default v(rfp) minus v(rfn)")
+    parser.add_argument("--rfp", default="v(rfp)")
+    parser.add_argument("--rfn", default="v(rfn)")
+    parser.add_argument("--carrier-hz", type=float)
+    parser.add_argument("--fade", type=float, nargs=2, metavar=("T0", "T1"),
+                        help="start and end of the carrier fade (s)")
+    return parser.parse_args(argv)
+
+
+# SETTLED VALUES
+
+def settled(time, values, label, period=None):
+    """Mean over the last 5 us. With a period, the cycle-averaged value must hold within 1 mV
+    over the last 10 us."""
+    end = time[-1]
+    if end - time[0] < DRIFT_WINDOW:
+        raise MeasureError(f"run is {1e6 * (end - time[0]):.3g} us long, "
+                           f"at least {1e6 * DRIFT_WINDOW:g} us needed to judge settling")
+    if period is not None:
+        edges = wave.cycle_edges(time, period, start=end - DRIFT_WINDOW)
+        if len(edges) < 3:
+            raise MeasureError("fewer than two carrier cycles in the settling window")
+        means = wave.cycle_mean(time, values, edges)
+        drift = means.max() - means.min()
+        if drift >= DRIFT_LIMIT:
+            raise MeasureError(f"{label} not settled: it moves {1e3 * drift:.3g} mV over the last "
+                               f"{1e6 * DRIFT_WINDOW:g} us")
+    return wave.window_mean(time, values, end - SETTLE_WINDOW, end)
+
+
+def rise_time(time, values, target, label):
+    """Time after which values stays above target."""
+    below = np.nonzero(values <= target)[0]
+    if len(below) == 0:
+        raise MeasureError(f"{label} starts above {target:.4g} V; not a start-up from 0 V")
+    last = below[-1]
+    if last == len(values) - 1:
+        raise MeasureError(f"{label} ends below {target:.4g} V")
+    fraction = (target - values[last]) / (values[last + 1] - values[last])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def amplitude_minimum(time, vin, period, start):
+    edges = wave.cycle_edges(time, period, start=start)
+    if len(edges) - 1 < AMPLITUDE_CYCLES:
+        raise MeasureError(f"fewer than {AMPLITUDE_CYCLES} carrier cycles after "
+                           f"{1e6 * start:g} us")
+    amplitude = wave.trailing_mean(wave.cycle_peak(time, vin, edges), AMPLITUDE_CYCLES)
+    return np.nanmin(amplitude)
+
+
+# START-UP
+
+def measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz):
+    period = 1.0 / carrier_hz
+    result = {}
+    result["vout_v"] = settled(time, vout, "rail", period)
+    result["vref_v"] = settled(time, vref, "vref")
+    result["t95_us"] = 1e6 * (rise_time(time, vout, START_FRACTION * result["vout_v"], "rail") - time[0])
+    result["ref_t95_us"] = 1e6 * (rise_time(time, vref, START_FRACTION * result["vref_v"], "vref") - time[0])
+
+    # POWER-GOOD AND HOLD
+    flag = pgood - 0.5 * vout
+    rises = wave.crossings(time, flag, 0.0, rising=True)
+    result["pgood_rail_v"] = float(np.interp(rises[0], time, vout)) if len(rises) else None
+
+    hold = ready_b - 0.5 * vout
+    high = np.nonzero(hold > 0)[0]
+    falls = wave.crossings(time[high[0]:], hold[high[0]:], 0.0, rising=False) if len(high) else []
+    if len(falls):
+        after = time >= falls[0]
+        result["rail_min_after_ready_v"] = float(min(vout[after].min(), np.interp(falls[0], time, vout)))
+        result["ready_us"] = 1e6 * (falls[0] - time[0])
+    else:
+        result["rail_min_after_ready_v"] = None
+
+    result["amp_min_mv"] = 1e3 * amplitude_minimum(time, vin, period, time[0] + AMPLITUDE_DELAY)
+    return result
+
+
+# FADE
+
+def measure_fade(time, vout, pgood, carrier_hz, fade_start, fade_end):
+    period = 1.0 / carrier_hz
+    if not time[0] <= fade_start < fade_end:
+        raise MeasureError("--fade needs T0 < T1 inside the run")
+    if time[-1] - fade_end < DRIFT_WINDOW:
+        raise MeasureError(f"run ends {1e6 * (time[-1] - fade_end):.3g} us after the fade, "
+                           f"at least {1e6 * DRIFT_WINDOW:g} us needed")
+    final = settled(time, vout, "rail", period)
+    result = {"vout_v": final, "vpeak_v": float(vout.max())}
+
+    # POWER-GOOD THROUGH THE FADE
+    flag = pgood - 0.5 * vout
+    falls = wave.crossings(time, flag, 0.0, rising=False)
+    falls = falls[falls >= fade_start]
+    result["pgood_fall_v"] = result["pgood_rise_v"] = None
+    if len(falls):
+        result["pgood_fall_v"] = float(np.interp(falls[0], time, vout))
+        rises = wave.crossings(time, flag, 0.0, rising=True)
+        rises = rises[rises > falls[0]]
+        result["pgood_rise_v"] = float(np.interp(rises[0], time, vout)) if len(rises) else 0.0
+
+    # RECOVERY
+    edges = wave.cycle_edges(time, period, start=fade_start)
+    rail = wave.cycle_mean(time, vout, edges)
+    outside = np.nonzero(np.abs(rail - final) > RECOVER_BAND * final)[0]
+    back = edges[outside[-1] + 1] if len(outside) else fade_start
+    result["recover_us"] = 1e6 * max(0.0, back - fade_end)
+    return result
+
+
+def main(argv=None):
+    args = parse(argv)
+    carrier_hz = wave.corner_value(args.carrier_hz, "SIGNOFF_CARRIER_HZ", 10e6)
+    if carrier_hz <= 0:
+        raise MeasureError("carrier frequency must be positive")
+    data = wave.load(args.file)
+    time = data.time(args.time)
+    vout = data.column(args.vout)
+    pgood = data.column(args.pgood)
+
+    if args.fade:
+        result = measure_fade(time, vout, pgood, carrier_hz, *args.fade)
+        if result["pgood_fall_v"] is None:
+            wave.note("startup.py: pgood did not fall during or after the fade")
+        else:
+            wave.emit("pgood_fall_v", result["pgood_fall_v"])
+            if result["pgood_rise_v"] == 0.0:
+                wave.note("startup.py: pgood did not rise again after the fade")
+            wave.emit("pgood_rise_v", result["pgood_rise_v"])
+        wave.emit("vpeak_v", result["vpeak_v"])
+        wave.emit("recover_us", result["recover_us"])
+        return 0
+
+    vref = data.column(args.vref)
+    ready_b = data.column(args.ready_b)
+    vin = data.column(args.vin) if args.vin else data.column(args.rfp) - data.column(args.rfn)
+    result = measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz)
+
+    for name in ("t95_us", "ref_t95_us", "vout_v", "vref_v"):
+        wave.emit(name, result[name])
+    if result["pgood_rail_v"] is None:
+        wave.note("startup.py: pgood never rises")
+        wave.emit("pgood_rail_v", 0.0)
+    else:
+        wave.emit("pgood_rail_v", result["pgood_rail_v"])
+    if result["rail_min_after_ready_v"] is None:
+        wave.note("startup.py: ready_b never falls, so the rail minimum after it is not measured")
+    else:
+        wave.emit("rail_min_after_ready_v", result["rail_min_after_ready_v"])
+    wave.emit("amp_min_mv", result["amp_min_mv"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(wave.run(main))

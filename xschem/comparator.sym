@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -70 80 -70 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -70 -80 70 {}
+L 4 80 -70 80 70 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=vdd dir=inout}
+L 4 -100 -50 -80 -50 {}
+T {vdd} -75 -56 0 0 0.2 0.2 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=vss dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {vss} -75 -36 0 0 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=inp dir=in}
+L 4 -100 -10 -80 -10 {}
+T {inp} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=inn dir=in}
+L 4 -100 10 -80 10 {}
+T {inn} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=ibias dir=inout}
+L 4 -100 30 -80 30 {}
+T {ibias} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=hold dir=in}
+L 4 -100 50 -80 50 {}
+T {hold} -75 44 0 0 0.2 0.2 {}
+B 5 97.5 -52.5 102.5 -47.5 {name=out dir=out}
+L 4 80 -50 100 -50 {}
+T {out} 75 -56 0 1 0.2 0.2 {}
+T {comparator} -40 -95 0 0 0.25 0.25 {}
+T {@name} -40 75 0 0 0.2 0.2 {}
