@@ -34,9 +34,9 @@ let vin = v(rfp) - v(rfn)
 meas tran cal_light max vin from=29u to=30u
 let emf_run = emf_low*amp_low_c/cal_light
 alter @vemf[sin] = [ 0 $&emf_run $&carrier ]
-save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xm1.nsg13_hv_nmos[ids]
+save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 tran 2n 50u
-meas tran light_shunt avg @n.xdut.xshunt.xm1.nsg13_hv_nmos[ids] from=25u to=30u
+meas tran light_shunt avg @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids] from=25u to=30u
 let vin = v(rfp) - v(rfn)
 meas tran light_amp max vin from=29u to=30u
 wrdata base_light.dat v(vout)
@@ -62,9 +62,9 @@ let vin = v(rfp) - v(rfn)
 meas tran cal_heavy max vin from=29u to=30u
 let emf_run = emf_high*amp_high_c/cal_heavy
 alter @vemf[sin] = [ 0 $&emf_run $&carrier ]
-save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xm1.nsg13_hv_nmos[ids]
+save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 tran 2n 50u
-meas tran heavy_shunt avg @n.xdut.xshunt.xm1.nsg13_hv_nmos[ids] from=25u to=30u
+meas tran heavy_shunt avg @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids] from=25u to=30u
 let vin = v(rfp) - v(rfn)
 meas tran heavy_amp max vin from=29u to=30u
 wrdata base_heavy.dat v(vout)

@@ -29,10 +29,10 @@ let env_hi = 1.05*fast_env
 alter @venv[pwl] = [ 0 $&env_lo 30u $&env_lo 200u $&env_hi ]
 
 * SLOW PASS
-save v(vout) v(rfp) v(rfn) i(lcoil) @n.xdut.xshunt.xm1.nsg13_hv_nmos[ids]
+save v(vout) v(rfp) v(rfn) i(lcoil) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 tran 2n 200u
 set wr_singlescale
 set wr_vecnames
-wrdata onset.dat v(vout) v(rfp) v(rfn) i(lcoil) @n.xdut.xshunt.xm1.nsg13_hv_nmos[ids]
+wrdata onset.dat v(vout) v(rfp) v(rfn) i(lcoil) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 .endc
 .end

@@ -47,8 +47,9 @@ def supplied_devices(netlist, blocks, supply):
         else:
             vector = f"@n.{device.path}.n{device.model}[ids]"
             drain, source = device.nets["d"], device.nets["s"]
-            # ids flows into the drain
-            sign = (1 if drain == supply else 0) - (1 if source == supply else 0)
+            # PSP gives ids from drain to source in an NMOS, from source to drain in a PMOS
+            into_drain = -1 if device.model.endswith("pmos") else 1
+            sign = into_drain * ((1 if drain == supply else 0) - (1 if source == supply else 0))
         if sign:
             found.append((vector, sign))
     for block in blocks:
@@ -77,9 +78,11 @@ def main(argv=None):
         raise MeasureError(f"{data.source}: run shorter than the {args.window * 1e6:g} us window")
     total = np.zeros(len(time))
     for vector, sign in probes:
-        if not data.has(vector):
+        # a raw file names a saved device parameter i(@...)
+        name = next((name for name in (vector, f"i({vector})") if data.has(name)), None)
+        if name is None:
             raise MeasureError(f"{data.source}: no vector {vector}")
-        total += sign * data.column(vector)
+        total += sign * data.column(name)
     current = wave.window_mean(time, total, time[-1] - args.window, time[-1])
     wave.emit("iq_na", current * 1e9)
     wave.note(f"iq over {len(probes)} devices in {', '.join(args.block)}")

@@ -37,19 +37,20 @@ def write(path, columns):
 
 
 def test_known_supply_current(tmp_path, capsys):
-    # PMOS source on the rail with ids = -40 nA delivers 40 nA; the top rhigh
-    # carries 60 nA from the rail (ibody = -60 nA); the OTA PMOS drain is on the
-    # rail with ids = +25 nA. The shunt is not a listed block.
-    run = write(tmp_path / "run.dat", {PMOS_REF: -40e-9, RHIGH_TOP: -60e-9, RHIGH_LOW: -60e-9,
-                                        PMOS_OTA: 25e-9})
+    # PSP counts a PMOS's ids from source to drain. The reference PMOS has its
+    # source on the rail and ids = +40 nA; the top rhigh carries 60 nA from the
+    # rail (ibody = -60 nA); the OTA PMOS has its drain on the rail and
+    # ids = -25 nA. The shunt is not a listed block.
+    run = write(tmp_path / "run.dat", {PMOS_REF: 40e-9, RHIGH_TOP: -60e-9, RHIGH_LOW: -60e-9,
+                                        PMOS_OTA: -25e-9})
     code, figures, _, _ = call([run] + NETLIST + BLOCKS, capsys)
     assert code == 0
     assert figures["iq_na"] == pytest.approx(125.0, abs=0.5)
 
 
 def test_sign_of_each_terminal_matters(tmp_path, capsys):
-    run = write(tmp_path / "run.dat", {PMOS_REF: +40e-9, RHIGH_TOP: -60e-9, RHIGH_LOW: -60e-9,
-                                        PMOS_OTA: 25e-9})
+    run = write(tmp_path / "run.dat", {PMOS_REF: -40e-9, RHIGH_TOP: -60e-9, RHIGH_LOW: -60e-9,
+                                        PMOS_OTA: -25e-9})
     code, figures, _, _ = call([run] + NETLIST + BLOCKS, capsys)
     assert code == 0
     assert figures["iq_na"] == pytest.approx(45.0, abs=0.5)
@@ -63,7 +64,7 @@ def test_emit_lists_only_rail_devices(capsys):
 
 
 def test_missing_vector_fails(tmp_path, capsys):
-    run = write(tmp_path / "run.dat", {PMOS_REF: -40e-9, RHIGH_TOP: -60e-9})
+    run = write(tmp_path / "run.dat", {PMOS_REF: 40e-9, RHIGH_TOP: -60e-9})
     code, figures, _, err = call([run] + NETLIST + BLOCKS, capsys)
     assert code != 0 and not figures
     assert "xm3" in err

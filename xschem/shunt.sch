@@ -8,13 +8,13 @@ C {iopin.sym} -1000 -500 0 0 {name=p1 lab=vout sim_pinnumber=1}
 C {iopin.sym} -1000 -470 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -1000 -440 0 0 {name=p3 lab=gate sim_pinnumber=3}
 C {ipin.sym} -1000 -410 0 0 {name=p4 lab=hold sim_pinnumber=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=400u l=0.45u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mshunt w=400u l=0.45u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vss}
 T {150 uA at ss_cold with the gate at
-0.71 V, hv so that it leaks under
+0.71 V, hv so that it leaks about
 1 nA at ff_hot} -40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=C1 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -400 -30 0 0 {name=l5 sig_type=std_logic lab=vout}

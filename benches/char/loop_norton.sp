@@ -153,6 +153,7 @@ print startup_t95_us startup_gate_max_v startup_shunt_max_ua startup_release_v s
 alterparam voc=2.5
 alterparam rout=10k
 alterparam iload=0
+alterparam ready=1
 alterparam tready=1
 reset
 tran 20n 60u uic
@@ -212,3 +213,5 @@ foreach case 1 2 3 4
   print {$name}_loop_db {$name}_fc_khz {$name}_pm_deg
 end
 .endc
+
+.end

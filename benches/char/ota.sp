@@ -62,3 +62,5 @@ let ota_ugf_khz = real(frequency[cross])/1e3
 let ota_gm_us = 2*pi*real(frequency[cross])*1.1p*1e6
 print ota_ugf_khz ota_gm_us
 .endc
+
+.end

@@ -32,13 +32,13 @@ print shunt_gate_50na_v shunt_gate_150ua_v shunt_i_gate400_ua shunt_i_gate600_ua
 * The cell current is then the sensor plus the shunt leakage.
 alterparam drive=0.01
 reset
-save i(vrail) @n.xshunt.xm1.nsg13_hv_nmos[ids]
+save i(vrail) @n.xshunt.xmshunt.nsg13_hv_nmos[ids]
 dc vrail 0.9 1.2 0.01
 let icell = -i(vrail)
 let sensor_100_na = icell[10]*1e9
 let sensor_110_na = icell[20]*1e9
-let shunt_leak_110_na = @n.xshunt.xm1.nsg13_hv_nmos[ids][20]*1e9
-print sensor_100_na sensor_110_na shunt_leak_110_na
+let shunt_leak_110_pa = @n.xshunt.xmshunt.nsg13_hv_nmos[ids][20]*1e12
+print sensor_100_na sensor_110_na shunt_leak_110_pa
 
 * GATE CURRENT BELOW THE KNEE
 * The gate is held at 0.45 V, a regulating level. Positive is current into the gate node.
@@ -46,9 +46,9 @@ alterparam drive=0.45
 reset
 save all
 dc vrail 0.9 1.2 0.01
-let gate_push_100_na = i(vgate)[10]*1e9
-let gate_push_110_na = i(vgate)[20]*1e9
-print gate_push_100_na gate_push_110_na
+let gate_push_100_pa = i(vgate)[10]*1e12
+let gate_push_110_pa = i(vgate)[20]*1e12
+print gate_push_100_pa gate_push_110_pa
 
 * CLAMP, HOLD HIGH
 * The rail is fed through 10 kohm, so the sweep covers 0 to about 250 uA of surplus.
@@ -92,10 +92,12 @@ print hold_gate_060_v hold_gate_100_v
 * Rail ramp 0 to 1.0 V at 0.05 V/us with hold following the rail and nothing else on the gate.
 alterparam gatesink=0
 reset
-save v(vout) v(gate) @n.xshunt.xm1.nsg13_hv_nmos[ids]
+save v(vout) v(gate) @n.xshunt.xmshunt.nsg13_hv_nmos[ids]
 tran 10n 30u uic
-linearize v(vout) v(gate) @n.xshunt.xm1.nsg13_hv_nmos[ids]
+linearize v(vout) v(gate) @n.xshunt.xmshunt.nsg13_hv_nmos[ids]
 let ramp_gate_max_v = vecmax(v(gate))
-let ramp_shunt_max_na = vecmax(@n.xshunt.xm1.nsg13_hv_nmos[ids])*1e9
+let ramp_shunt_max_na = vecmax(@n.xshunt.xmshunt.nsg13_hv_nmos[ids])*1e9
 print ramp_gate_max_v ramp_shunt_max_na
 .endc
+
+.end
