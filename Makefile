@@ -1,22 +1,31 @@
 CELLS := rectifier_core reference divider ota shunt comparator output_cap
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/beiloft.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematic check-generated startup efficiency onset test unit signoff pending clean
+.PHONY: all setup netlist schematic check-generated startup efficiency onset test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
+
+# PYTHON PACKAGES
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy pytest
+	touch $@
 
 # SCHEMATIC NETLISTS
 netlist: $(NETLISTS) build/iq_probes.inc
 
 QUIESCENT := xdut.xref xdut.xdiv xdut.xota xdut.xcmp
 
-build/iq_probes.inc: $(NETLISTS) cir/beiloft.spice benches/startup.sp meas/iq.py meas/netlist.py
+build/iq_probes.inc: $(VENV)/.done $(NETLISTS) cir/beiloft.spice benches/startup.sp meas/iq.py meas/netlist.py
 	$(PYTHON) meas/iq.py --emit --netlist benches/startup.sp --netlist cir/beiloft.spice \
 	    $(NETLISTS:%=--netlist %) $(QUIESCENT:%=--block %) > $@
 
@@ -27,10 +36,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # GENERATED SCHEMATIC
-schematic:
+schematic: setup
 	$(PYTHON) xschem/gen_rectifier_core.py
 
-check-generated:
+check-generated: setup
 	@mkdir -p build/generated
 	cp xschem/rectifier_core.sch xschem/rectifier_core.sym build/generated/
 	$(PYTHON) xschem/gen_rectifier_core.py
@@ -39,17 +48,17 @@ check-generated:
 
 # BENCHES WHILE DESIGNING
 startup: netlist
-	signoff sim $(CONFIG) startup --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) startup --corner $(CORNER)
 
 onset efficiency: netlist
-	signoff sim $(CONFIG) onset --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) onset --corner $(CORNER)
 
 # TESTS
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
-	signoff run $(CONFIG)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -57,7 +66,8 @@ pending:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: check-generated netlist unit pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,43 +1,34 @@
-* beiloft load step: high range at amp_high, load 0 to iload and back
+* beiloft load step: high range at amp_high, load iload to 0 and back
 .include $ROOT/cir/beiloft.spice
 .include $ROOT/benches/coil.inc
-vemf emf rfn sin(0 {emf} {carrier_hz})
+.include $ROOT/benches/agc.inc
 
-.param emf = {2*amp_high/coil_q}
-.csparam amp_target = {amp_high}
-.csparam carrier = {carrier_hz}
-.csparam emf_first = {emf}
+* AMPLITUDE CONTROL
+* The emf envelope is held from 75 us on, so the steps see a fixed emf.
+vampset ampset 0 dc {amp_high}
+vagcon agcon 0 pwl(0 0 10n 1 75u 1 75.01u 0)
+venvfix envfix 0 dc 0
+vfade fade 0 dc 1
 
 * DUT, HIGH-RANGE STRAP AND STEPPED LOAD
-* The load steps with 100 ns edges at 35 us and back at 47.5 us.
+* The load falls to 0 at 80 us and comes back at 95 us, with 100 ns edges.
 xdut rfp rfn vout vout pgood 0 beiloft
-vstep step 0 pwl(0 0 35u 0 35.1u 1 47.5u 1 47.6u 0)
+vstep step 0 pwl(0 1 80u 1 80.1u 0 95u 0 95.1u 1)
 bload vout 0 i = {iload}*v(step)*tanh(v(vout)/0.05)
 
 .control
 set num_threads=1
 option method=gear
 save v(vout) v(rfp) v(rfn)
-
-* EMF CALIBRATION AT FULL LOAD
-alter @vstep[pwl] = [ 0 1 60u 1 ]
-tran 2n 40u
+tran 2n 110u
 let vin = v(rfp) - v(rfn)
-meas tran cal_amp max vin from=39u to=40u
-let emf_run = emf_first*amp_target/cal_amp
-alter @vemf[sin] = [ 0 $&emf_run $&carrier ]
-alter @vstep[pwl] = [ 0 0 35u 0 35.1u 1 47.5u 1 47.6u 0 ]
-
-* STEP RUN
-tran 2n 60u
-let vin = v(rfp) - v(rfn)
-meas tran amp_end max vin from=34u to=35u
-meas tran settled avg v(vout) from=30u to=35u
-meas tran ripple_hi max v(vout) from=30u to=35u
-meas tran ripple_lo min v(vout) from=30u to=35u
-meas tran rail_max max v(vout) from=35u to=60u
-meas tran rail_min min v(vout) from=35u to=60u
-meas tran drift_early avg v(vout) from=20u to=25u
+meas tran amp_end max vin from=79u to=80u
+meas tran settled avg v(vout) from=75u to=80u
+meas tran drift_early avg v(vout) from=65u to=70u
+meas tran ripple_hi max v(vout) from=75u to=80u
+meas tran ripple_lo min v(vout) from=75u to=80u
+meas tran rail_max max v(vout) from=80u to=110u
+meas tran rail_min min v(vout) from=80u to=110u
 let amp_mv = amp_end*1000
 let ripple_mv = (ripple_hi - ripple_lo)*1000
 let dip_mv = (settled - rail_min)*1000

@@ -1,14 +1,18 @@
-* beiloft onset: low range, full load, emf ramped in a fast and a slow pass
+* beiloft onset: low range, full load, amplitude ramped in a fast and a slow pass
 .include $ROOT/cir/beiloft.spice
 .include $ROOT/benches/coil.inc
+.include $ROOT/benches/agc.inc
 
-* EMF WITH A RAMPED ENVELOPE
-* The fast pass ramps the emf from 0.6 to 2.4 times amp_low/coil_q. The slow
-* pass then covers 0.85 to 1.05 times the emf at which fb first reached vref.
-.param emf_unit = {amp_low/coil_q}
-.csparam emf_unit = {amp_low/coil_q}
-venv env 0 pwl(0 {0.6*emf_unit} 20u {0.6*emf_unit} 100u {2.4*emf_unit})
-bemf emf rfn v = v(env)*sin({twopi*carrier_hz}*time)
+* AMPLITUDE RAMP
+* The bench-side amplitude control follows v(ampset). Each pass holds the
+* amplitude for 50 us while the rail charges, then ramps it. The fast pass
+* goes from 220 to 420 mV in 100 us. The slow pass starts 25 mV below the last
+* amplitude at which the fast pass did not regulate and ends 10 mV above it,
+* in 150 us (0.23 mV/us).
+vampset ampset 0 pwl(0 0.22 50u 0.22 150u 0.42)
+vagcon agcon 0 pwl(0 0 10n 1)
+venvfix envfix 0 dc 0
+vfade fade 0 dc 1
 
 * DUT AND LOAD
 xdut rfp rfn 0 vout pgood 0 beiloft
@@ -17,16 +21,19 @@ bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 .control
 set num_threads=1
 option method=gear
-save v(vout) v(env) v(xdut.fb) v(xdut.vref)
 
 * FAST PASS
-tran 2n 100u
-let regulating = v(xdut.fb) - v(xdut.vref)
-meas tran fast_t when regulating=0 rise=1 from=20u
-meas tran fast_env find v(env) at=fast_t
-let env_lo = 0.85*fast_env
-let env_hi = 1.05*fast_env
-alter @venv[pwl] = [ 0 $&env_lo 30u $&env_lo 200u $&env_hi ]
+save v(ampset) v(xdut.fb) v(xdut.vref)
+tran 2n 150u
+let below = v(ampset)*((v(xdut.fb) - v(xdut.vref)) le 0)
+meas tran fast_last max below from=50u to=150u
+let slow_low = fast_last - 0.025
+let slow_high = fast_last + 0.010
+if slow_low < 0.2
+  let slow_low = 0.2
+  let slow_high = 0.235
+end
+alter @vampset[pwl] = [ 0 $&slow_low 50u $&slow_low 200u $&slow_high ]
 
 * SLOW PASS
 save v(vout) v(rfp) v(rfn) i(lcoil) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]

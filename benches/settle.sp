@@ -1,12 +1,13 @@
 * beiloft settled rail: high range at amp_high, full load, rail from 0 V
 .include $ROOT/cir/beiloft.spice
 .include $ROOT/benches/coil.inc
-vemf emf rfn sin(0 {emf} {carrier_hz})
+.include $ROOT/benches/agc.inc
 
-.param emf = {2*amp_high/coil_q}
-.csparam amp_target = {amp_high}
-.csparam carrier = {carrier_hz}
-.csparam emf_first = {emf}
+* AMPLITUDE CONTROL
+vampset ampset 0 dc {amp_high}
+vagcon agcon 0 pwl(0 0 10n 1)
+venvfix envfix 0 dc 0
+vfade fade 0 dc 1
 
 * DUT, HIGH-RANGE STRAP AND LOAD
 xdut rfp rfn vout vout pgood 0 beiloft
@@ -15,24 +16,18 @@ bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 .control
 set num_threads=1
 option method=gear
-save v(vout) v(rfp) v(rfn)
-
-* EMF CALIBRATION
-tran 2n 30u
+save v(vout) v(rfp) v(rfn) v(env)
+tran 2n 100u
 let vin = v(rfp) - v(rfn)
-meas tran cal_amp max vin from=29u to=30u
-let emf_run = emf_first*amp_target/cal_amp
-alter @vemf[sin] = [ 0 $&emf_run $&carrier ]
-
-* SETTLED RAIL
-tran 2n 30u
-let vin = v(rfp) - v(rfn)
-meas tran amp_end max vin from=29u to=30u
-meas tran rail_early avg v(vout) from=15u to=20u
-meas tran rail_late avg v(vout) from=25u to=30u
+meas tran amp_end max vin from=99u to=100u
+meas tran emf_end avg v(env) from=99u to=100u
+meas tran rail_early avg v(vout) from=85u to=90u
+meas tran rail_late avg v(vout) from=95u to=100u
 let amp_mv = amp_end*1000
+let emf_mv = emf_end*1000
 let drift_mv = abs(rail_late - rail_early)*1000
 echo "amp_mv = $&amp_mv"
+echo "emf_mv = $&emf_mv"
 echo "drift_mv = $&drift_mv"
 
 * a rail still moving by 1 mV in 10 us has no settled value, so none is printed

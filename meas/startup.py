@@ -17,6 +17,7 @@ START_FRACTION = 0.95
 AMPLITUDE_DELAY = 2e-6
 AMPLITUDE_CYCLES = 10
 RECOVER_BAND = 0.01
+LOGIC_FLOOR = 0.3       # until the rail first reaches this, pgood and ready_b carry no logic level
 
 
 def parse(argv):
@@ -83,6 +84,11 @@ def amplitude_minimum(time, vin, period, start):
 
 # START-UP
 
+def logic(signal, vout):
+    """Signal above half the rail is positive; reads low until the rail first reaches LOGIC_FLOOR."""
+    return np.where(np.maximum.accumulate(vout) >= LOGIC_FLOOR, signal - 0.5 * vout, -1.0)
+
+
 def measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz):
     period = 1.0 / carrier_hz
     result = {}
@@ -92,11 +98,11 @@ def measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz):
     result["ref_t95_us"] = 1e6 * (rise_time(time, vref, START_FRACTION * result["vref_v"], "vref") - time[0])
 
     # POWER-GOOD AND HOLD
-    flag = pgood - 0.5 * vout
+    flag = logic(pgood, vout)
     rises = wave.crossings(time, flag, 0.0, rising=True)
     result["pgood_rail_v"] = float(np.interp(rises[0], time, vout)) if len(rises) else None
 
-    hold = ready_b - 0.5 * vout
+    hold = logic(ready_b, vout)
     high = np.nonzero(hold > 0)[0]
     falls = wave.crossings(time[high[0]:], hold[high[0]:], 0.0, rising=False) if len(high) else []
     if len(falls):
@@ -123,7 +129,7 @@ def measure_fade(time, vout, pgood, carrier_hz, fade_start, fade_end):
     result = {"vout_v": final, "vpeak_v": float(vout.max())}
 
     # POWER-GOOD THROUGH THE FADE
-    flag = pgood - 0.5 * vout
+    flag = logic(pgood, vout)
     falls = wave.crossings(time, flag, 0.0, rising=False)
     falls = falls[falls >= fade_start]
     result["pgood_fall_v"] = result["pgood_rise_v"] = None

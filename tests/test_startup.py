@@ -124,6 +124,24 @@ def test_pgood_that_never_rises_prints_zero(tmp_path, capsys):
     assert figures["t95_us"] == pytest.approx(1e6 * TAU_RAIL * math.log(20), abs=0.05)
 
 
+def test_logic_noise_on_a_dead_rail_is_not_an_edge(tmp_path, capsys):
+    # In a transistor run pgood and ready_b start as microvolts above half a
+    # microvolt rail, which must not read as pgood asserted or ready_b released,
+    # and carrier ripple as the rail passes the logic floor must not either.
+    path = write_startup(tmp_path / "run.txt", pgood_at=20e-6, ready_at=12e-6, ripple=0.01)
+    data = np.loadtxt(path, skiprows=1)
+    early = data[:, 0] < 0.2e-6
+    data[early, 3] = 2 * data[early, 1]
+    data[early, 4] = 2 * data[early, 1]
+    with open(path) as handle:
+        header = handle.readline()
+    np.savetxt(path, data, header=header.strip(), comments="")
+    code, figures, _ = call([path], capsys)
+    assert code == 0
+    assert figures["pgood_rail_v"] == pytest.approx(rail_rise(20e-6), abs=3e-3)
+    assert figures["rail_min_after_ready_v"] > 0.8
+
+
 def test_pgood_on_a_low_rail_is_reported(tmp_path, capsys):
     path = write_startup(tmp_path / "run.txt", pgood_at=3e-6)
     code, figures, _ = call([path], capsys)

@@ -10,9 +10,9 @@ HERE = pathlib.Path(__file__).resolve().parent
 LEVELS_PER_LADDER = 3
 
 # SIZES
-NMOS = dict(w="200u", l="0.13u", ng=20)    # 10 um fingers; carries the 5.6 uA load at Vgs = 0.35 V, tt
-PMOS = dict(w="200u", l="0.13u", ng=20)    # same drive as NMOS at 350 mV, tt
-PUMP = dict(w="81.6u", l="81.6u")          # 10 pF cap_cmim; 0.56 pC a cycle moves with about 56 mV of droop
+NMOS = dict(w="300u", l="0.13u", ng=30)    # 10 um fingers; start-up current at 350 mV, tt (core.sp sweep)
+PMOS = dict(w="300u", l="0.13u", ng=30)    # same drive as the NMOS at 350 mV, tt
+PUMP = dict(w="100u", l="100u")            # 15 pF cap_cmim; 0.56 pC a cycle moves with about 37 mV of droop
 BYPASS_P = dict(w="20u", l="0.5u", ng=4)   # shorts two LCPp levels in the high range; off at Vgs = 0 otherwise
 BYPASS_N = dict(w="10u", l="2u", ng=2)     # long channel: leaks a few pA at Vgs = 0 in the low range
 INV_P = dict(w="1u", l="1u", ng=1)         # range_hi inverter; static input, no current

@@ -19,3 +19,21 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** taking each NMOS pair's gates from the level above and each PMOS pair's gates from the level below (a full ladder step of extra gate drive) reversed the pumps, and the rail stayed at 0 V (exploration run, tt, not kept).
 - **Cause:** a full step (0.2 to 0.3 V) of reverse gate bias lets each device conduct backwards through most of the cycle, more than it conducts forward near the peaks.
 - **Fix:** gates stay on their own level's antiphase node.
+
+## The low range latches at 0 V at ss_cold
+
+- **Seen:** at ss_cold the core alone, with a 100 pF rail capacitor and the saturating 5.6 uA load, stays at 0.03 to 0.04 V for 60 us with 400 mV at its input, while at tt it reaches 1.25 V and at ff_hot 1.7 V with the same emf (benches/char/core.sp with a fixed emf of 22.8 mV, exploration runs of the level sizes, not kept).
+- **Cause:** with the rail near 0 V every level is shorted, and the weak-inversion switches at Vgs = 0.35 V, 0 C and ss deliver less than the 5.6 uA that the load already draws at 0.1 V, so the rail never starts. The CCR and ladder switches at ss_cold carry about a tenth of their tt current at the same gate drive.
+- **Fix:** none yet. Wider switches cost input capacitance and pump droop, and 300/300 um with 15 pF pumps was the best of the sizes tried at tt. The ss_cold low-range rows stay in signoff/pending.
+
+## Start-up at 350 mV is slow even at tt
+
+- **Seen:** with the emf fixed at the value that holds 350 mV once the rail regulates, the rail climbs at about 13 mV/us and is still rising at 50 us (benches/startup.sp, tt, schematic, before the level sizes were raised to 300 um and 15 pF).
+- **Cause:** while the rail is low the core draws more power, the coil's source resistance lets the amplitude sag, and the ladder converts poorly at a rail far below its open-circuit voltage. The surplus beyond the load is 1 to 3 uA into 100 pF.
+- **Fix:** the level switches went from 200 to 300 um and the pump capacitors from 10 to 15 pF, which raised the rail at 30 us from 0.59 to 0.75 V at a fixed emf. The startup_time row is still unmet and stays in signoff/pending.
+
+## The rail overshoots when a strong carrier returns
+
+- **Seen:** in the high range, after a 20 us fade of the carrier to a tenth, the rail peaked at 1.66 V when the carrier came back, and an sg13_lv device in the reference saw 1.66 V drain to source (benches/stress.sp, tt, schematic, an earlier version of the bench with the fade at 60 us).
+- **Cause:** during the fade the rail falls below regulation and the OTA drives the shunt gate to its floor. When the carrier returns, the high range's surplus charges 100 pF at up to 0.1 V/us, the OTA slews the gate at about 15 nA into 2 pF, and the clamp sensor's 30 Mohm divider lags by about 6 us on a ramp.
+- **Fix:** none yet. A faster clamp path that does not wait for the OTA is needed. lv_stress and clamp_peak stay in signoff/pending.
