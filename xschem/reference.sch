@@ -626,13 +626,13 @@ C {devices/lab_pin.sym} 6020 280 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {keeper, not ready while the core is dead} 6095 268 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 420 0 0 {name=CREP
 model=cap_cmim
-w=12u
-l=12u
+w=6.5u
+l=6.5u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 6000 390 0 0 {name=l193 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 6000 450 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {delays ready until vref has settled} 6040 408 0 0 0.25 0.25 {}
+T {about 6 us from MHQ turning on to the trip, so vref has settled} 6040 408 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -200 0 0 {name=MI1P
 l=4u
 w=0.15u
@@ -642,35 +642,36 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 7020 -170 0 1 {name=l195 sig_type=std_logic lab=rdy1}
-C {devices/lab_pin.sym} 6980 -200 0 0 {name=l196 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 6980 -200 0 0 {name=l196 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 7020 -230 0 1 {name=l197 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 7020 -200 0 1 {name=l198 sig_type=std_logic lab=vdd}
-T {weak, trips near mid-rail} 7095 -212 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7000 -80 0 0 {name=MI1N
-l=1u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 7020 -110 0 1 {name=l199 sig_type=std_logic lab=rdy1}
-C {devices/lab_pin.sym} 6980 -80 0 0 {name=l200 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 7020 -50 0 1 {name=l201 sig_type=std_logic lab=starve}
-C {devices/lab_pin.sym} 7020 -80 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7000 40 0 0 {name=MI1S
-l=4u
-w=2u
+T {about 0.3 of the core current as pull-up, so MI1N sets the trip} 7095 -212 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 -80 0 0 {name=MI1N
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 7020 10 0 1 {name=l203 sig_type=std_logic lab=starve}
-C {devices/lab_pin.sym} 6980 40 0 0 {name=l204 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 7020 70 0 1 {name=l205 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 7020 40 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {limits the crossover current} 7095 28 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 7020 -110 0 1 {name=l199 sig_type=std_logic lab=rdy1}
+C {devices/lab_pin.sym} 6980 -80 0 0 {name=l200 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 7020 -50 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7020 -80 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {hv input trips 0.47 to 0.63 V above vss, whatever the rail} 7095 -92 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 40 0 0 {name=MKI
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7020 70 0 1 {name=l203 sig_type=std_logic lab=rdy1}
+C {devices/lab_pin.sym} 6980 40 0 0 {name=l204 sig_type=std_logic lab=alive}
+C {devices/lab_pin.sym} 7020 10 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7020 40 0 1 {name=l206 sig_type=std_logic lab=vdd}
+T {keeper, rdy1 high while the core is dead and MI1P is off} 7095 28 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7000 160 0 0 {name=MI2P
 l=0.5u
 w=0.5u

@@ -8,7 +8,7 @@ Start-up and ready_b work as follows:
 
 - A long lv PMOS charges the NMOS gate line while the node `alive` is low. `alive` is pulled up by a mirror of the core once the core conducts and is held low by a leakage keeper before that. Once the core runs, its gate sits near vdd and it is off, and what it still leaks is part of the own current in the table.
 - A small leak sink on the NMOS gate line outweighs the PMOS leakage of the pair, so the dead state is stable. With the start-up device removed, the core stays dead at all three corners and the deck prints an error in place of its figures.
-- ready_b comes from a replica of the vref stack that needs more headroom than the stack itself. Its node is compared against half the replica current, a 216 fF capacitor delays it, and a current-starved inverter with two plain inverters gives the logic level.
+- ready_b comes from a replica of the vref stack. The replica charges a 63 fF capacitor from its hv PMOS once the core conducts, and an sg13_hv NMOS inverter input, which trips 0.47 to 0.63 V above vss whatever the rail, drives two plain inverters. A keeper holds the first inverter's output high while the core is dead.
 
 ## Results
 
@@ -20,12 +20,25 @@ All figures below come from benches/char/reference.sp, run on the netlist that x
 | vref at 0.9 V (V) | 0.4979 | 0.4973 | 0.4987 |
 | vref at 1.1 V (V) | 0.5018 | 0.5018 | 0.5010 |
 | largest deviation from 0.500 V (%) | 0.41 | 0.54 | 0.27 |
-| own vdd current at 1.0 V (nA) | 44.7 | 39.6 | 45.0 |
+| own vdd current at 1.0 V (nA) | 47.5 | 41.0 | 49.1 |
 | ibias_ota and ibias_cmp, each (nA) | 29.8 | 26.7 | 23.8 |
-| vref at 95 % of final (us) | 10.1 | 11.0 | 8.7 |
-| ready_b falls (us) | 15.6 | 16.9 | 19.2 |
-| bias current when ready_b falls (% of final) | 124 | 124 | 116 |
+| vref at 95 % of final (us) | 10.7 | 11.6 | 8.9 |
+| ready_b falls (us) | 10.8 | 12.3 | 9.3 |
+| bias current when ready_b falls (% of final) | 275 | 243 | 260 |
 
 Over the three corners and the supply range, vref stays between 0.4973 V and 0.5018 V, which is within 0.6 % of nominal. The own current excludes the two ibias currents, which are counted in the load cells.
 
 During start-up, vref overshoots to 0.54 to 0.55 V between 10 us and 12 us at every corner and is back within 2 % by about 17 us. The bias current also overshoots after the start-up pulse, so it is above its final value when ready_b falls. Because of the delay on ready_b, the hold is released only once vref is within about 3 % of its final value.
+
+## ready_b on a slow rail
+
+The first version of ready_b tripped about 0.35 V below the rail, so on a rail rising at the 0.03 V/us of a whole-block start-up it released only once the rail had stopped on the overvoltage clamp (ready_b fell at 56.7 us with the rail at 1.38 V, tt). The inverter input is now an sg13_hv NMOS with its source on vss and the replica capacitor is 63 fF. The table comes from a bench in which the supply ramps at 0.03 V/us through 1 kohm to 1.0 V and holds there, with the outputs loaded as above (schematic, run outside the repository).
+
+| Figure | tt, 37 C | ss_cold, 0 C | ff_hot, 70 C |
+|---|---|---|---|
+| vref at 95 % (us) | 27.5 | 31.0 | 22.3 |
+| ready_b falls (us) | 29.4 | 33.4 | 26.0 |
+| rail when ready_b falls (V) | 0.879 | 0.998 | 0.778 |
+| bias current when ready_b falls (% of the final value at 1.0 V) | 88 | 102 | 74 |
+
+At ff_hot the bias current at a 0.78 V rail is only 74 % of its value at 1.0 V, because the core's degeneration depends on the rail. On the fast 10 us supply ramp of the first table, ready_b now falls at 10.8, 12.3 and 9.3 us, during the core's start-up current overshoot. The own current at 1.0 V is now 47.5, 41.0 and 49.1 nA.
