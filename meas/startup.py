@@ -17,6 +17,9 @@ START_FRACTION = 0.95
 AMPLITUDE_DELAY = 2e-6
 AMPLITUDE_CYCLES = 10
 RECOVER_BAND = 0.01
+DEAD_RAIL = 0.5         # a rail settled below this never started
+DEAD_VREF = 0.25        # a vref settled below this never started
+NEVER = 999.0           # rise time printed for a signal that never started
 LOGIC_FLOOR = 0.3       # until the rail first reaches this, pgood and ready_b carry no logic level
 
 
@@ -94,8 +97,19 @@ def measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz):
     result = {}
     result["vout_v"] = settled(time, vout, "rail", period)
     result["vref_v"] = settled(time, vref, "vref")
-    result["t95_us"] = 1e6 * (rise_time(time, vout, START_FRACTION * result["vout_v"], "rail") - time[0])
-    result["ref_t95_us"] = 1e6 * (rise_time(time, vref, START_FRACTION * result["vref_v"], "vref") - time[0])
+
+    # A dead rail or reference rises to 95 % of almost nothing at once, so it
+    # gets a fixed failing time, never a measured one.
+    if result["vout_v"] < DEAD_RAIL:
+        result["t95_us"] = NEVER
+        wave.note(f"startup.py: the rail settles at {result['vout_v']:.3g} V and never started")
+    else:
+        result["t95_us"] = 1e6 * (rise_time(time, vout, START_FRACTION * result["vout_v"], "rail") - time[0])
+    if result["vref_v"] < DEAD_VREF:
+        result["ref_t95_us"] = NEVER
+        wave.note(f"startup.py: vref settles at {result['vref_v']:.3g} V and never started")
+    else:
+        result["ref_t95_us"] = 1e6 * (rise_time(time, vref, START_FRACTION * result["vref_v"], "vref") - time[0])
 
     # POWER-GOOD AND HOLD
     flag = logic(pgood, vout)

@@ -124,6 +124,31 @@ def test_pgood_that_never_rises_prints_zero(tmp_path, capsys):
     assert figures["t95_us"] == pytest.approx(1e6 * TAU_RAIL * math.log(20), abs=0.05)
 
 
+def test_dead_rail_gets_a_failing_rise_time(tmp_path, capsys):
+    # A rail stuck at 8 mV reaches 95 % of its settled value at once; that
+    # must print the fixed failing time, not a short one.
+    path = write_startup(tmp_path / "run.txt", rail=lambda time: 0.008 * (1 - np.exp(-time / TAU_RAIL)),
+                         pgood_at=None)
+    code, figures, err = call([path], capsys)
+    assert code == 0
+    assert figures["t95_us"] == 999
+    assert figures["ref_t95_us"] < 30
+    assert "never started" in err
+
+
+def test_dead_reference_gets_a_failing_rise_time(tmp_path, capsys):
+    path = write_startup(tmp_path / "run.txt")
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 2] *= 0.004
+    with open(path) as handle:
+        header = handle.readline()
+    np.savetxt(path, data, header=header.strip(), comments="")
+    code, figures, err = call([path], capsys)
+    assert code == 0
+    assert figures["ref_t95_us"] == 999
+    assert figures["t95_us"] == pytest.approx(1e6 * TAU_RAIL * math.log(20), abs=0.05)
+
+
 def test_logic_noise_on_a_dead_rail_is_not_an_edge(tmp_path, capsys):
     # In a transistor run pgood and ready_b start as microvolts above half a
     # microvolt rail, which must not read as pgood asserted or ready_b released,

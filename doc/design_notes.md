@@ -37,3 +37,9 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** in the high range, after a 20 us fade of the carrier to a tenth, the rail peaked at 1.66 V when the carrier came back, and an sg13_lv device in the reference saw 1.66 V drain to source (benches/stress.sp, tt, schematic, an earlier version of the bench with the fade at 60 us).
 - **Cause:** during the fade the rail falls below regulation and the OTA drives the shunt gate to its floor. When the carrier returns, the high range's surplus charges 100 pF at up to 0.1 V/us, the OTA slews the gate at about 15 nA into 2 pF, and the clamp sensor's 30 Mohm divider lags by about 6 us on a ramp.
 - **Fix:** none yet. A faster clamp path that does not wait for the OTA is needed. lv_stress and clamp_peak stay in signoff/pending.
+
+## ready_b released only on the clamp
+
+- **Seen:** in a whole-block start-up at tt the reference settled at about 25 us, but ready_b fell only at about 57 us. Until then the shunt was held off, the rail ran up to the clamp at 1.41 V, and t95 came to 63 us with pgood first asserted at 1.15 V on the way down (benches/startup.sp, tt, schematic).
+- **Cause:** the ready detector's first inverter tripped about 0.35 V below the rail, and the replica that drives it rose at 0.027 V/us against a rail rising at 0.03 V/us, so it could only catch up once the rail stopped.
+- **Fix:** the inverter input is an sg13_hv NMOS with its source on vss, which trips 0.47 to 0.63 V above vss whatever the rail, and the replica capacitor went from 216 to 63 fF. On a 0.03 V/us supply ramp ready_b now falls 2 to 4 us after vref reaches 95 % (runs/reference_corners.md).
