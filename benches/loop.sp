@@ -31,7 +31,7 @@ set wr_vecnames
 
 * LIGHT POINT: LOW RANGE, FULL LOAD
 save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
-tran 2n 70u
+tran 2n 95u
 meas tran light_shunt avg @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids] from=40u to=45u
 let vin = v(rfp) - v(rfn)
 meas tran light_amp max vin from=44u to=45u
@@ -43,7 +43,7 @@ echo "light_shunt_na = $&light_shunt_na"
 echo "light_amp_mv = $&light_amp_mv"
 alter @vstep[pwl] = [ 0 0 45u 0 45.1u $&light_step ]
 save v(vout)
-tran 2n 70u
+tran 2n 95u
 wrdata step_light.dat v(vout)
 
 * HEAVY POINT: HIGH RANGE, NO LOAD
@@ -53,7 +53,7 @@ alter vbase = 0
 alter vampset = $&amp_high_c
 alter @vstep[pwl] = [ 0 0 45u 0 45.1u 0 ]
 save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
-tran 2n 70u
+tran 2n 95u
 meas tran heavy_shunt avg @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids] from=40u to=45u
 let vin = v(rfp) - v(rfn)
 meas tran heavy_amp max vin from=44u to=45u
@@ -65,7 +65,7 @@ echo "heavy_shunt_ua = $&heavy_shunt_ua"
 echo "heavy_amp_mv = $&heavy_amp_mv"
 alter @vstep[pwl] = [ 0 0 45u 0 45.1u $&heavy_step ]
 save v(vout)
-tran 2n 70u
+tran 2n 95u
 wrdata step_heavy.dat v(vout)
 .endc
 .end

@@ -139,7 +139,13 @@ def measure_fade(time, vout, pgood, carrier_hz, fade_start, fade_end):
     if time[-1] - fade_end < DRIFT_WINDOW:
         raise MeasureError(f"run ends {1e6 * (time[-1] - fade_end):.3g} us after the fade, "
                            f"at least {1e6 * DRIFT_WINDOW:g} us needed")
-    final = settled(time, vout, "rail", period)
+    # A rail that has not settled again by the end has not recovered: the
+    # recovery time is then the fixed failing value and the flags still count.
+    try:
+        final = settled(time, vout, "rail", period)
+    except MeasureError as error:
+        wave.note(f"startup.py: {error}, so the rail has not recovered from the fade")
+        final = None
     result = {"vout_v": final, "vpeak_v": float(vout.max())}
 
     # POWER-GOOD THROUGH THE FADE
@@ -154,6 +160,9 @@ def measure_fade(time, vout, pgood, carrier_hz, fade_start, fade_end):
         result["pgood_rise_v"] = float(np.interp(rises[0], time, vout)) if len(rises) else 0.0
 
     # RECOVERY
+    if final is None:
+        result["recover_us"] = NEVER
+        return result
     edges = wave.cycle_edges(time, period, start=fade_start)
     rail = wave.cycle_mean(time, vout, edges)
     outside = np.nonzero(np.abs(rail - final) > RECOVER_BAND * final)[0]

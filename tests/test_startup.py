@@ -261,6 +261,17 @@ def test_pgood_that_holds_through_the_fade(tmp_path, capsys):
     assert "did not fall" in err
 
 
+def test_rail_still_recovering_prints_failing_recovery(tmp_path, capsys):
+    # The run ends 11 us after the fade while the rail is still on its way
+    # back: the flags are measured and the recovery gets the failing value.
+    path = write_fade(tmp_path / "fade.txt", duration=51e-6)
+    code, figures, err = call([path, "--fade", "30e-6", "40e-6"], capsys)
+    assert code == 0, err
+    assert figures["recover_us"] == 999
+    assert figures["pgood_fall_v"] == pytest.approx(0.85, abs=3e-3)
+    assert "not recovered" in err
+
+
 def test_fade_ending_too_late_fails(tmp_path, capsys):
     path = write_fade(tmp_path / "fade.txt")
     code, figures, err = call([path, "--fade", "30e-6", "65e-6"], capsys)

@@ -43,3 +43,15 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** in a whole-block start-up at tt the reference settled at about 25 us, but ready_b fell only at about 57 us. Until then the shunt was held off, the rail ran up to the clamp at 1.41 V, and t95 came to 63 us with pgood first asserted at 1.15 V on the way down (benches/startup.sp, tt, schematic).
 - **Cause:** the ready detector's first inverter tripped about 0.35 V below the rail, and the replica that drives it rose at 0.027 V/us against a rail rising at 0.03 V/us, so it could only catch up once the rail stopped.
 - **Fix:** the inverter input is an sg13_hv NMOS with its source on vss, which trips 0.47 to 0.63 V above vss whatever the rail, and the replica capacitor went from 216 to 63 fF. On a 0.03 V/us supply ramp ready_b now falls 2 to 4 us after vref reaches 95 % (runs/reference_corners.md).
+
+## The onset search started above the onset
+
+- **Seen:** at tt and ff_hot the slow pass of the onset bench regulated from its first cycle, so meas/onset.py refused the run (first full sign-off run, schematic). The fast pass had reported 377 mV as the last amplitude without regulation, while the rail was already regulating with 3.7 uA of shunt current at 352 mV.
+- **Cause:** the fast pass took any instant with fb at or below vref as "not regulating". Once the loop holds the rail, fb rides on vref with carrier ripple and dips under it every cycle, so the last such instant was near the end of the ramp.
+- **Fix:** not regulating now means fb at least 10 mV under vref, and both passes start lower (the fast pass at 100 mV).
+
+## pgood asserts below 0.90 V at tt
+
+- **Seen:** pgood first rose with the rail at 0.878 V, the moment ready_b fell (benches/startup.sp, tt, schematic, first full sign-off run). The comparator's rising threshold is 0.939 V on a slow ramp with vref settled (benches/char/comparator.sp).
+- **Cause (read from the start-up waveforms, not yet shown on the comparator alone):** hold gates only the comparator's output. Between about 10 and 24 us vref lags the rail, sense is above it and the hysteretic stage latches high. When hold is released the stage stays high until sense falls about 60 mV under vref.
+- **Fix:** none yet. hold must also reset the comparator's internal state. pgood_assert stays in signoff/pending.
