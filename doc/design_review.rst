@@ -3,13 +3,14 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. A second review of the plan
-followed with four more cases (S1 to S4). Each finding below names its failing
-case, the fix taken into the design, and the run or test that covers it. The
-status column says where it stands in the first circuit.
+added four cases (S1 to S4). Each finding below names its failing case, the fix
+taken into the design, the run or test that covers it, and where it stands.
+Figures come from the schematic, in the sign-off configuration
+signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 5 28 7 28 32
 
    * - #
      - Failing case
@@ -20,41 +21,45 @@ status column says where it stands in the first circuit.
      - High range at 700 mV, ff_hot: 150 pF derated to 135 pF droops 56 mV on a
        5 uA step before ripple and peaking.
      - high
-     - Budget droop + half ripple + peaking under 40 mV at cap bcs. A capacitor
-       from vout to the shunt gate makes the shunt answer the step.
+     - 100 pF output_cap and a 1 pF capacitor from vout to the shunt gate, so
+       the shunt answers the step at once.
      - loadstep at every corner, both edges, dev_mv on the raw rail with droop
-       and ripple printed apart. STATUS
+       and ripple printed apart. Met: dev_mv 16.2, 13.8 and 17.8 mV at tt,
+       ss_cold and ff_hot, of which ripple is 25, 21 and 27 mV peak to peak.
    * - R2
      - High-range start-up at ss_cold: a passive clamp with a 1.3 V knee carries
        the full-ladder surplus at 1.55 to 1.8 V.
      - high
-     - Threshold-stack sensor driving the main shunt gate; rail at most 1.40 V
-       at ss_cold, sensor under 100 nA at 1.10 V at ff_hot.
-     - stress, high range from 0 V, rail peak held to 1.40 V by the project row
-       clamp_peak. STATUS
+     - A sensor on the hv-against-lv threshold difference drives the main
+       shunt gate above about 1.25 V; under 100 nA at 1.10 V at ff_hot (72 nA in
+       benches/char/shunt.sp).
+     - stress, high range from 0 V, project row clamp_peak. Met: rail peak
+       1.33, 1.27 and 1.20 V. The clamp still lags about 6 us on a fast ramp.
    * - R3
-     - Low range at ss_cold: a core sized for the onset alone charges 165 pF to
-       0.95 V in 47 to 55 us.
+     - Low range, 350 mV, ss_cold: a core sized for the onset alone charges
+       165 pF to 0.95 V in 47 to 55 us.
      - high
-     - Start-up sizing point beside the onset point. A load that stays
-       saturated down to 0.1 V.
-     - startup at every corner printing t95_us, amp_min_mv and the rail
-       minimum. STATUS
+     - 300 um level switches and 15 pF pump capacitors chosen in
+       benches/char/core.sp for start-up current; a load that stays saturated
+       down to 0.1 V.
+     - startup at every corner. t95_us 28.5 at tt and 8.9 at ff_hot. Open at
+       ss_cold, where the low range does not start from 0 V at all (in
+       signoff/pending).
    * - R4
      - ss_cold: a vref that lags fb lets the OTA raise the shunt gate and hang
        the rail; pgood can assert below the band.
      - high
-     - ready_b from the reference holds the shunt gate low through a weak
-       pull-down and holds pgood low until the bias is near final.
-     - startup printing pgood_rail_v (project row pgood_assert, at least
-       0.90 V) and the rail minimum after ready_b falls. STATUS
+     - ready_b holds the shunt gate low through a weak pull-down and holds
+       pgood low until the bias is near final.
+     - startup, project row pgood_assert. The rail does not hang. Open: pgood
+       first asserts at 0.878 V at tt (in signoff/pending).
    * - R5
      - A vref on one threshold spreads 8 to 14% over the corners.
      - high
-     - vref on a tracking threshold difference or long devices, 5% over
-       corners; the reference alone run at three corners first.
-     - runs/reference_corners.md; rail_low and rail_high at every corner.
-       STATUS
+     - vref is the gate-source difference of an hv and an lv PMOS.
+     - runs/reference_corners.md: vref 0.4973 to 0.5018 V over the corners
+       and 0.9 to 1.1 V of supply. rail_high met (1.001 to 1.012 V),
+       rail_mismatch met (0.984 to 1.022 V over 30 samples at 3 sigma).
    * - R6
      - ff_hot: an NMOS-input OTA leaks 25 to 300 nA through the shunt, so a
        100 nA trigger fires with the rail below 0.9 V.
@@ -62,60 +67,72 @@ status column says where it stands in the first circuit.
      - Onset needs the shunt above 100 nA and the rail inside 0.90 to 1.10 V
        to the end of the ramp; PMOS-input OTA.
      - tests/test_onset.py (crossing at 0.7 V, early spike, never regulating,
-       garbled input); onset at tt. STATUS
+       garbled input); onset at every corner. Met at tt (347.7 mV, rail 1.10 V at
+       the onset) and ff_hot (265.8 mV); no onset at ss_cold (in
+       signoff/pending).
    * - R7
      - An NMOS bypass gated at vout cannot pass LCPp nodes near vout; a PMOS
        wired to range_hi is on in the low range.
      - medium
-     - Inverter on vout drives PMOS bypass switches in LCPp; long-channel lv
-       NMOS in LCPn.
-     - settle and stress in the high range at every corner. STATUS
+     - An inverter on vout drives the PMOS bypass in LCPp; a 10/2 um lv NMOS
+       bypasses LCPn.
+     - settle and stress in the high range at every corner: the rail settles
+       at 1.001 to 1.012 V. The rail at which the bypass engages is not
+       printed yet.
    * - R8
      - .ac linearises an idle core, and a DC source standing in for the core
        moves the output pole.
      - medium
      - Phase margin from transient load steps at both operating points,
        fitted as second order.
-     - tests/test_loopfit.py; loop at every corner. STATUS
+     - tests/test_loopfit.py; loop at every corner. Phase margin 75 and 89
+       degrees (light, heavy) at tt, 87 and 89 at ff_hot. At ss_cold the low
+       range never starts, so the light point does not exist (in
+       signoff/pending).
    * - R9
      - A slow light-point loop forces a 2 to 4 ms onset ramp, 40 to 130 CI
        minutes.
      - medium
-     - Light-point time constant at most 10 us, two-pass onset, onset in one
-       configuration only.
-     - Run times in README.md. STATUS
+     - Two-pass onset of 370 us, run times recorded in README.md.
+     - Open: the sign-off run took 68 minutes on 8 cores, most of it the 30
+       mismatch samples of settle.
    * - R10
      - A stage cap cut from 20 to 2 pF moves the onset only 36 to 50 mV.
      - medium
-     - The planted fault disconnects a pump capacitor outright, in the
+     - The planted fault is to disconnect a pump capacitor outright, in the
        schematic generator and later in the layout script.
-     - Not built yet, listed in signoff/pending.
+     - Not built yet (in signoff/pending).
    * - S1
      - A core that never regulates prints the ramp's last amplitude, which
        the coil's sag can pull under 350 mV, so a dead core passes.
      - high
-     - No onset prints the fixed failing value amp_mv = 999 (and
-       pce_pct = 0), never a measured amplitude.
-     - tests/test_onset.py never-regulating case. Fixed.
+     - With no onset, meas/onset.py prints amp_mv = 999 and pce_pct = 0,
+       never a measured amplitude. The model bench must do the same.
+     - tests/test_onset.py never-regulating case; onset at ss_cold prints 999.
+       Fixed in the transistor bench; the model bench is not built yet.
    * - S2
-     - High-range start-up: the hold switch ties the shunt gate to vss while
-       the clamp sensor must raise the same gate, so the rail runs past 1.5 V.
+     - High-range start-up: the hold ties the shunt gate to vss while the
+       clamp sensor must raise the same gate, so the rail runs past 1.5 V.
      - high
-     - hold is a weak, long-channel pull-down that the OTA cannot beat and the
-       clamp sensor can. STATUS
-     - stress from 0 V in the high range, clamp_peak row. STATUS
+     - hold is a weak pull-down (two 0.3/4 um NMOS over 5 Mohm) that the OTA
+       cannot beat and the clamp sensor can.
+     - benches/char/shunt.sp: 150 uA clamped at 1.29, 1.30 and 1.22 V with
+       hold high at tt, ss_cold and ff_hot; stress clamp_peak met.
    * - S3
-     - pgood has no thresholds, no falling-edge measurement and no row, so a
-       flag that never releases passes.
+     - pgood has no thresholds and no falling-edge measurement, so a flag
+       that never releases passes.
      - medium
-     - Rising threshold 0.90 to 0.97 V, falling 0.75 to 0.88 V, clear of the
-       50 mV load dip. Both measured in a 20 us fade.
-     - stress fade, project rows pgood_rise and pgood_fall. STATUS
+     - Project rows: pgood rises between 0.90 and 0.97 V and falls between
+       0.75 and 0.88 V, both measured in a 20 us fade.
+     - stress fade, rows pgood_rise and pgood_fall. Open: pgood falls at 0.47
+       to 0.58 V and rises at 0.62 to 1.30 V (in signoff/pending).
    * - S4
      - A fixed 0.5 uA step is lost in the ripple at the heavy point and can
        turn the shunt off at the light point.
      - medium
-     - Step of a fifth of the shunt current at each point; the run without
+     - A step of a fifth of the shunt current at each point; the run without
        the step is subtracted; the fit refuses a response that does not stand
        clear of the residual.
-     - loop bench; tests/test_loopfit.py buried-response case. STATUS
+     - loop bench; tests/test_loopfit.py buried-response case. Fixed: steps of
+       0.67 uA (tt light) to 23 uA (ff_hot heavy), residual 0 mV after the
+       subtraction.

@@ -33,7 +33,30 @@ Leaf cells are xschem schematics in xschem/. The rectifier core's schematic is w
 
 ## Results
 
-RESULTS
+All figures below come from the schematic (no layout is drawn yet), judged by `signoff run signoff/beiloft.toml` on a clean clone, except the onset, efficiency and loop rows, which come from `signoff sim signoff/beiloft.toml onset` and `... loop` after those two benches were corrected. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 347.7 | no onset (999) | 265.8 | met at tt and ff_hot |
+| efficiency at the onset (%) | at least 12 (stretch 20) | 33.2 | | | met, stretch met |
+| rail_low: settled rail, low range at 350 mV (V) | 0.90 to 1.10 | 1.000 | 0.008 | 1.007 | missed at ss_cold |
+| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.003 | 1.001 | 1.012 | met |
+| rail_mismatch: 30 samples at tt, mean and 3 sigma (V) | 0.90 to 1.10 | 0.984 to 1.022 | | | met |
+| load_step: deviation (mV) | at most 50 | 16.2 | 13.8 | 17.8 | met |
+| lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.33 | 1.28 | 1.20 | met |
+| startup_time: t95 at 350 mV (us) | at most 30 | 28.5 | never starts | 8.9 | missed at ss_cold |
+| reference_startup (us) | at most 30 | 24.8 | never starts | 6.9 | missed at ss_cold |
+| quiescent (nA) | at most 500 | 236 | | | met |
+| loop_stability: phase margin (deg) | at least 45 | 75.2, 88.6 | no light point | 87.3, 88.9 | light and heavy point; missed at ss_cold |
+| model_agreement (mV) | at most 20 | | | | model not built |
+| clamp_peak: rail peak, high range (V) | at most 1.40 | 1.33 | 1.27 | 1.20 | met (project row) |
+| pgood_assert: rail at first pgood (V) | at least 0.90 | 0.878 | never starts | 0.904 | missed at tt and ss_cold (project row) |
+| pgood_fall: rail when pgood falls in a fade (V) | 0.75 to 0.88 | 0.570 | 0.579 | 0.473 | missed (project row) |
+| pgood_rise: rail when pgood returns (V) | 0.90 to 0.97 | 1.299 | 0.619 | 1.167 | missed (project row) |
+
+Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. The low range at ss_cold is the main open problem: at 0 C on the slow corner the weak-inversion switches cannot carry the 5 uA load while the rail is near 0 V, so the rail never starts at 350 mV. The high range works at every corner. The reference alone holds vref within 0.6 % over the corners and a 0.9 to 1.1 V rail (runs/reference_corners.md). The quiescent current at tt splits into about 48 nA for the reference, 90 nA for the divider, 46 nA for the OTA and 51 nA for the comparator (cell benches in benches/char/).
+
+doc/design_review.rst keeps the review of the plan and where each finding stands, and doc/design_notes.md the design failures met so far.
 
 ## Tools and commands
 
@@ -48,4 +71,17 @@ On a fresh machine of this kind, from a clone:
 
 `make startup` runs the start-up bench alone. The Python measurement scripts in meas/ need numpy, which `make` installs into build/venv.
 
-RUNTIMES
+## Run times
+
+Each bench at tt in the sign-off run, with eight runs sharing eight cores (one thread each):
+
+| Bench | Simulated time | Wall time at tt |
+|---|---|---|
+| startup | 80 us calibration + 100 us | 409 s |
+| onset | 150 us + 220 us | 856 s |
+| settle | 100 us | 398 s |
+| loadstep | 110 us | 724 s |
+| stress | 140 us + 60 us, with every node saved | 944 s |
+| loop | 4 x 95 us | 1306 s |
+
+The whole sign-off run took 4109 s (68 minutes) on 8 cores, before the onset and loop benches were lengthened by about 8 %, more than the 30 minutes aimed at. The 30 mismatch samples of settle take about a third of it.

@@ -34,9 +34,9 @@ Short notes on what failed while the first circuit was built, why, and what we c
 
 ## The rail overshoots when a strong carrier returns
 
-- **Seen:** in the high range, after a 20 us fade of the carrier to a tenth, the rail peaked at 1.66 V when the carrier came back, and an sg13_lv device in the reference saw 1.66 V drain to source (benches/stress.sp, tt, schematic, an earlier version of the bench with the fade at 60 us).
-- **Cause:** during the fade the rail falls below regulation and the OTA drives the shunt gate to its floor. When the carrier returns, the high range's surplus charges 100 pF at up to 0.1 V/us, the OTA slews the gate at about 15 nA into 2 pF, and the clamp sensor's 30 Mohm divider lags by about 6 us on a ramp.
-- **Fix:** none yet. A faster clamp path that does not wait for the OTA is needed. lv_stress and clamp_peak stay in signoff/pending.
+- **Seen:** in the high range, after a 20 us fade of the carrier to a tenth, the rail peaked at 1.66 V when the carrier came back, and an sg13_lv device in the reference saw 1.66 V drain to source (benches/stress.sp, tt, schematic, with the first version of ready_b).
+- **Cause:** during the fade the rail falls below regulation, the OTA drives the shunt gate to its floor and the reference raises ready_b again. When the carrier returns, the high range's surplus charges 100 pF at up to 0.1 V/us while ready_b holds the shunt off, and the clamp sensor's 30 Mohm divider lags by about 6 us on a ramp.
+- **Fix:** the faster ready_b below hands the rail back to the regulator sooner. In the first full sign-off run the peak was 1.33, 1.27 and 1.20 V at tt, ss_cold and ff_hot, under the 1.40 V of clamp_peak, and the largest lv stress 1.33 V. The clamp itself is still slow on a ramp.
 
 ## ready_b released only on the clamp
 
@@ -55,3 +55,9 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** pgood first rose with the rail at 0.878 V, the moment ready_b fell (benches/startup.sp, tt, schematic, first full sign-off run). The comparator's rising threshold is 0.939 V on a slow ramp with vref settled (benches/char/comparator.sp).
 - **Cause (read from the start-up waveforms, not yet shown on the comparator alone):** hold gates only the comparator's output. Between about 10 and 24 us vref lags the rail, sense is above it and the hysteretic stage latches high. When hold is released the stage stays high until sense falls about 60 mV under vref.
 - **Fix:** none yet. hold must also reset the comparator's internal state. pgood_assert stays in signoff/pending.
+
+## pgood through a fade misses both thresholds
+
+- **Seen:** in the high-range fade of benches/stress.sp pgood fell with the rail at 0.57, 0.58 and 0.47 V and rose again at 1.30, 0.62 and 1.17 V at tt, ss_cold and ff_hot, against 0.75 to 0.88 V and 0.90 to 0.97 V. The rail had not settled again 36 us after the fade (first full sign-off run, schematic).
+- **Cause:** not yet established. The edges do not follow the comparator's own thresholds (0.82 and 0.94 V at tt in benches/char/comparator.sp), so the hold from ready_b and the comparator state through the fade are the first suspects.
+- **Fix:** none yet. pgood_fall and pgood_rise stay in signoff/pending.
