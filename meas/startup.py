@@ -92,24 +92,22 @@ def logic(signal, vout):
     return np.where(np.maximum.accumulate(vout) >= LOGIC_FLOOR, signal - 0.5 * vout, -1.0)
 
 
+def rise_or_never(time, values, final, dead, label):
+    """Rise time to 95 % in us; a signal that never started rises to 95 % of almost
+    nothing at once, so it gets the fixed failing time instead."""
+    if final < dead:
+        wave.note(f"startup.py: {label} settles at {final:.3g} V and never started")
+        return NEVER
+    return 1e6 * (rise_time(time, values, START_FRACTION * final, label) - time[0])
+
+
 def measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz):
     period = 1.0 / carrier_hz
     result = {}
     result["vout_v"] = settled(time, vout, "rail", period)
     result["vref_v"] = settled(time, vref, "vref")
-
-    # A dead rail or reference rises to 95 % of almost nothing at once, so it
-    # gets a fixed failing time, never a measured one.
-    if result["vout_v"] < DEAD_RAIL:
-        result["t95_us"] = NEVER
-        wave.note(f"startup.py: the rail settles at {result['vout_v']:.3g} V and never started")
-    else:
-        result["t95_us"] = 1e6 * (rise_time(time, vout, START_FRACTION * result["vout_v"], "rail") - time[0])
-    if result["vref_v"] < DEAD_VREF:
-        result["ref_t95_us"] = NEVER
-        wave.note(f"startup.py: vref settles at {result['vref_v']:.3g} V and never started")
-    else:
-        result["ref_t95_us"] = 1e6 * (rise_time(time, vref, START_FRACTION * result["vref_v"], "vref") - time[0])
+    result["t95_us"] = rise_or_never(time, vout, result["vout_v"], DEAD_RAIL, "rail")
+    result["ref_t95_us"] = rise_or_never(time, vref, result["vref_v"], DEAD_VREF, "vref")
 
     # POWER-GOOD AND HOLD
     flag = logic(pgood, vout)
