@@ -33,7 +33,7 @@ Leaf cells are xschem schematics in xschem/. The rectifier core's schematic is w
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), judged by `signoff run signoff/beiloft.toml` on a clean clone, except the onset, efficiency and loop rows, which come from `signoff sim signoff/beiloft.toml onset` and `... loop` after those two benches were corrected. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives).
+All figures below come from the schematic, since no layout is drawn yet. Most were judged by `signoff run signoff/beiloft.toml` in a clean clone of commit c908e8a. The onset, efficiency and loop rows come from `signoff sim signoff/beiloft.toml onset` and `signoff sim signoff/beiloft.toml loop` at the three corners after those benches were corrected. The stress, fade and ss_cold start-up figures come from meas/stress.py and meas/startup.py run again on that sign-off run's simulations after the start-up measurement was corrected. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
