@@ -30,7 +30,7 @@ Short notes on what failed while the first circuit was built, why, and what we c
 
 - **Seen:** with the emf fixed at the value that holds 350 mV once the rail regulates, the rail climbs at about 13 mV/us and is still rising at 50 us (benches/startup.sp, tt, schematic, before the level sizes were raised to 300 um and 15 pF).
 - **Cause:** while the rail is low the core draws more power, the coil's source resistance lets the amplitude sag, and the ladder converts poorly at a rail far below its open-circuit voltage. The surplus beyond the load is 1 to 3 uA into 100 pF.
-- **Fix:** the level switches went from 200 to 300 um and the pump capacitors from 10 to 15 pF, which raised the rail at 30 us from 0.59 to 0.75 V at a fixed emf. The startup_time row is still unmet and stays in signoff/pending.
+- **Fix:** the level switches went from 200 to 300 um and the pump capacitors from 10 to 15 pF, which raised the rail at 30 us from 0.59 to 0.75 V at a fixed emf, and ready_b was made to release before the clamp (below). In the first full sign-off run t95 was 28.5 us at tt and 8.9 us at ff_hot. At ss_cold the rail never starts, so startup_time stays in signoff/pending.
 
 ## The rail overshoots when a strong carrier returns
 
@@ -48,7 +48,10 @@ Short notes on what failed while the first circuit was built, why, and what we c
 
 - **Seen:** at tt and ff_hot the slow pass of the onset bench regulated from its first cycle, so meas/onset.py refused the run (first full sign-off run, schematic). The fast pass had reported 377 mV as the last amplitude without regulation, while the rail was already regulating with 3.7 uA of shunt current at 352 mV.
 - **Cause:** the fast pass took any instant with fb at or below vref as "not regulating". Once the loop holds the rail, fb rides on vref with carrier ripple and dips under it every cycle, so the last such instant was near the end of the ramp.
-- **Fix:** not regulating now means fb at least 10 mV under vref, and both passes start lower (the fast pass at 100 mV).
+- **Fix:** fb minus vref is low-passed over 1 us, and the fast pass now looks for the first instant at which it is positive with the rail above 0.95 V.
+- **Seen next:** with the passes starting at 100 mV, the rail stayed dead until the amplitude reached about 330 mV, then took about 20 us to charge, so the fast pass landed near 400 mV and a slow pass 30 mV under that still started the rail at once (signoff sim of the onset bench, tt and ff_hot, schematic).
+- **Cause:** with the load saturated down to 0.1 V the rail can only start once the core carries the whole load near 0 V. On an upward ramp from a dead rail the onset is this start-up threshold, and regulation then holds well below it.
+- **Fix:** the slow pass runs from 90 mV to 20 mV under the fast-pass amplitude at 0.41 mV/us. It gives 347.7 mV at tt and 265.8 mV at ff_hot. The check that half that rate moves the result by less than 2 mV has not been run yet.
 
 ## pgood asserts below 0.90 V at tt
 
