@@ -64,3 +64,21 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** in the high-range fade of benches/stress.sp pgood fell with the rail at 0.57, 0.58 and 0.47 V and rose again at 1.30, 0.62 and 1.17 V at tt, ss_cold and ff_hot, against 0.75 to 0.88 V and 0.90 to 0.97 V. The rail had not settled again 36 us after the fade (first full sign-off run, schematic).
 - **Cause:** not yet established. The edges do not follow the comparator's own thresholds (0.82 and 0.94 V at tt in benches/char/comparator.sp), so the hold from ready_b and the comparator state through the fade are the first suspects.
 - **Fix:** none yet. pgood_fall and pgood_rise stay in signoff/pending.
+
+## A dead rail passed the start-up rows
+
+- **Seen:** at ss_cold the rail stayed at 0.008 V and vref at 2 mV, yet startup printed t95_us = 29.9 and ref_t95_us = 25.4, both under the 30 us limit (first full sign-off run, schematic).
+- **Cause:** meas/startup.py took the rise time to 95 % of the settled value, and a signal that settles near 0 V reaches 95 % of it almost at once.
+- **Fix:** a rail settled under 0.5 V or a vref under 0.25 V now prints the fixed failing value 999, with tests for both.
+
+## The fade measurement voided the stress figures
+
+- **Seen:** the stress bench gave no value for lv_stress, clamp_peak or the pgood rows at any corner, because its post-processing exited with an error (first full sign-off run).
+- **Cause:** the rail had not settled again 36 us after the fade, meas/startup.py refused the fade as unmeasurable, and one failing command in the post voids all of its figures.
+- **Fix:** a rail that has not settled after the fade now prints recover_us = 999 and still reports the pgood edges and the peak. Run again on the same simulations, the post gives lv_stress 1.33, 1.28 and 1.20 V.
+
+## The loop fit ran out of window at the light point
+
+- **Seen:** at tt the light-point fit was refused because its 36 kHz natural frequency is too slow for the 25 us left after the step (first full sign-off run, schematic).
+- **Cause:** with 3.3 uA in the shunt the light point is heavily damped, and the runs ended 25 us after the step.
+- **Fix:** the runs now end 50 us after the step. `signoff sim` of the loop bench then gave 75 and 89 degrees at tt and 87 and 89 at ff_hot.
