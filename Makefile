@@ -4,10 +4,12 @@ CONFIG := signoff/beiloft.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
+SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
+CROSSINGS := sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematic check-generated startup efficiency onset test unit signoff pending clean
+.PHONY: all setup netlist schematic check-generated startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -48,17 +50,30 @@ check-generated: setup
 
 # BENCHES WHILE DESIGNING
 startup: netlist
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) startup --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) startup --corner $(CORNER)
 
 onset efficiency: netlist
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) onset --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER)
+
+# RUNS OUTSIDE CI
+onset-rate: netlist
+	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER) --at slow_rate=50 --out build/signoff/onset_rate
+
+crossings: netlist
+	$(SIGNOFF) sim benches/crossings.toml startup settle --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossings
+
+envelopes: netlist
+	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold --out build/signoff/envelope_low
+	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold --at range_high=1 \
+	    --out build/signoff/envelope_high
 
 # TESTS
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -67,7 +82,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: check-generated netlist unit pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
-	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
+	    $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,26 +1,47 @@
-* beiloft onset: low range, full load, amplitude ramped in a fast and a slow pass
+* beiloft onset: low range, full load, quasi-static amplitude search
 .include $ROOT/cir/beiloft.spice
 .include $ROOT/benches/coil.inc
 .include $ROOT/benches/agc.inc
 
-* AMPLITUDE RAMP
-* The bench-side amplitude control follows v(ampset). Each pass holds the
-* amplitude for 50 us, then ramps it. The fast pass goes from 100 to 450 mV in
-* 100 us and finds where fb first reaches vref with the rail above 0.95 V. With
-* the full load the rail only starts from 0 V once the amplitude can carry the
-* load near 0 V, and then needs about 20 us to charge, so the fast pass lands
-* high. The slow pass therefore starts 90 mV below that amplitude and ends
-* 20 mV below it, in 170 us (0.41 mV/us). fb is low-passed over 1 us because
-* it rides on vref with carrier ripple once the loop has the rail.
-vampset ampset 0 pwl(0 0.10 50u 0.10 150u 0.45)
+* SEARCH
+* One transient run, paused and resumed. The amplitude program in v(ampset)
+* is rewritten at each pause, always continuous with its present value. The
+* search reads the shunt current and the rail as means over the last 2 us.
+* START: from a dead rail, up at start_rate until the rail passes 0.5 V.
+* BELOW: the amplitude is set 8 mV under that point and held 30 us. While the
+* shunt still carries 50 nA it goes 6 mV lower and is held another 20 us.
+* The rail time constant near the onset is 20 to 30 us, so the rail comes
+* close to its own level below regulation there.
+* SLOW: up at slow_rate until the shunt carries 100 nA with the rail in the
+* band, checked every 2 us, then held for hold_time so the efficiency is taken
+* on a settled rail. Halving slow_rate moved amp_mv by less than 2 mV
+* (runs/onset_rate.md).
+.param start_from = 0.20
+.param start_to = 0.45
+.param start_rate = 2e3
+.param slow_rate = 100
+.param hold_time = 40u
+.param run_limit = 1m
+.csparam start_from_c = {start_from}
+.csparam start_end_c = {10u + (start_to - start_from)/start_rate}
+.csparam slow_rate_c = {slow_rate}
+.csparam hold_time_c = {hold_time}
+.csparam run_limit_c = {run_limit}
+
+vampset ampset 0 pwl(0 {start_from} 10u {start_from} {10u + (start_to - start_from)/start_rate} {start_to})
 vagcon agcon 0 pwl(0 0 10n 1)
 venvfix envfix 0 dc 0
 vfade fade 0 dc 1
 
 * REGULATION FLAG
+* Steers the search only. fb rides on vref with carrier ripple once the loop
+* holds the rail, so fb - vref and the flag are both low-passed over 1 us.
 bfberror fberror 0 v = v(xdut.fb) - v(xdut.vref)
 rfberror fberror fbslow 1k
 cfberror fbslow 0 1n
+bflag flagraw 0 v = 0.25*(1 + tanh(v(fbslow)/1m))*(1 + tanh((v(vout) - 0.95)/5m))
+rflag flagraw flag 1k
+cflag flag 0 1n
 
 * DUT AND LOAD
 xdut rfp rfn 0 vout pgood 0 beiloft
@@ -29,28 +50,88 @@ bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 .control
 set num_threads=1
 option method=gear
-
-* FAST PASS
-save v(ampset) v(fbslow) v(vout)
-tran 2n 150u
-let reached = v(ampset) + 10*((v(fbslow) le 0) + (v(vout) le 0.95) gt 0)
-meas tran fast_first min reached from=50u to=150u
-let fast_amp = fast_first
-if fast_amp > 0.45
-  let fast_amp = 0.45
-end
-let slow_low = fast_amp - 0.090
-let slow_high = fast_amp - 0.020
-if slow_low < 0.1
-  let slow_low = 0.1
-end
-alter @vampset[pwl] = [ 0 $&slow_low 50u $&slow_low 220u $&slow_high ]
-
-* SLOW PASS
-save v(vout) v(rfp) v(rfn) i(lcoil) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
-tran 2n 220u
 set wr_singlescale
 set wr_vecnames
-wrdata onset.dat v(vout) v(rfp) v(rfn) i(lcoil) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+save v(vout) v(rfp) v(rfn) i(lcoil) v(ampset) v(flag) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+echo "start_end $&start_end_c" > phases.txt
+
+* START FROM A DEAD RAIL
+stop when v(vout) > 0.5
+stop when time > $&start_end_c
+tran 2n $&run_limit_c
+let now = time[length(time) - 1]
+let amp_start = v(ampset)[length(time) - 1]
+if v(vout)[length(time) - 1] > 0.5
+  echo "start_stop $&now" >> phases.txt
+
+* BELOW THE ONSET
+  let amp_now = amp_start
+  let amp_below = amp_start - 8m
+  let settle_time = 30u
+  let searching = 1
+  while searching > 0
+    if amp_below < start_from_c
+      let amp_below = start_from_c
+      let searching = 0
+    end
+    let move_end = now + 1u
+    let settle_end = now + settle_time
+    alter @vampset[pwl] = [ 0 $&amp_now $&now $&amp_now $&move_end $&amp_below ]
+    delete all
+    stop when time > $&settle_end
+    resume
+    let now = time[length(time) - 1]
+    let since = now - 2u
+    let shunt = @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+    meas tran shunt_mean avg shunt from=$&since to=$&now
+    if shunt_mean < 50n
+      let searching = 0
+    end
+    let amp_now = amp_below
+    let amp_below = amp_below - 6m
+    let settle_time = 20u
+  end
+  let ramp_start = now
+  let slow_top = amp_start + 30m
+  let ramp_stop = ramp_start + (slow_top - amp_now)/slow_rate_c
+  alter @vampset[pwl] = [ 0 $&amp_now $&ramp_start $&amp_now $&ramp_stop $&slow_top ]
+  echo "ramp_start $&ramp_start" >> phases.txt
+
+* SLOW UPWARD RAMP
+  let searching = 1
+  while searching > 0
+    let check_time = now + 2u
+    delete all
+    stop when time > $&check_time
+    resume
+    let now = time[length(time) - 1]
+    let since = now - 1u
+    let shunt = @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+    meas tran shunt_mean avg shunt from=$&since to=$&now
+    meas tran rail_mean avg v(vout) from=$&since to=$&now
+    if shunt_mean > 100n
+      if rail_mean > 0.9
+        if rail_mean < 1.1
+          let searching = 0
+        end
+      end
+    end
+    if now > ramp_stop
+      let searching = 0
+    end
+  end
+
+* HELD AT THE ONSET
+  let amp_now = v(ampset)[length(time) - 1]
+  let hold_stop = now + hold_time_c
+  echo "hold_start $&now" >> phases.txt
+  echo "hold_stop $&hold_stop" >> phases.txt
+  alter @vampset[pwl] = [ 0 $&amp_now $&hold_stop $&amp_now ]
+  delete all
+  stop when time > $&hold_stop
+  resume
+end
+
+wrdata onset.dat v(vout) v(rfp) v(rfn) i(lcoil) v(ampset) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 .endc
 .end

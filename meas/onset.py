@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,17 +14,25 @@ from meas.wave import MeasureError
 SHUNT_MIN_A = 100e-9
 RAIL_LOW_V = 0.90
 RAIL_HIGH_V = 1.10
+START_RAIL_V = 0.50      # the dead rail counts as started once it passes this
 WINDOW_CYCLES = 10
-NO_ONSET_MV = 999.0
+SETTLE_WINDOW = 5e-6
+DRIFT_WINDOW = 10e-6
+DRIFT_LIMIT = 1e-3
+HOLD_TOLERANCE = 2e-3    # held amplitude against the onset
+NEVER_MV = 999.0
+PHASES = ("start_end", "start_stop", "ramp_start", "hold_start", "hold_stop")
 
 
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="onset.py",
-        description="Lowest carrier amplitude from which the shunt regulator holds the rail, "
-                    "and the efficiency there. A column name with a leading '-' is negated "
-                    "(give it as --iin=-i(vsense)).")
-    parser.add_argument("file", help="wrdata or binary raw file of the onset ramp")
+        description="Onset amplitude on the slow upward ramp, the dead-rail start amplitude, and "
+                    "the efficiency with the amplitude held at the onset. A column name with a "
+                    "leading '-' is negated (give it as --iin=-i(vsense)).")
+    parser.add_argument("file", help="wrdata or binary raw file of the search run")
+    parser.add_argument("--phases", default="phases.txt",
+                        help="phase times written by the bench, one 'name seconds' a line")
     parser.add_argument("--time", default="time")
     parser.add_argument("--vin", help="differential input column; default v(rfp) minus v(rfn)")
     parser.add_argument("--rfp", default="v(rfp)")
@@ -33,60 +42,134 @@ def parse(argv):
     parser.add_argument("--iin", required=True, help="input current into rfp")
     parser.add_argument("--carrier-hz", type=float)
     parser.add_argument("--iload", type=float)
-    parser.add_argument("--after", type=float, default=0.0, help="ignore the run before this time (s)")
     return parser.parse_args(argv)
 
 
-def measure(time, vin, vout, ishunt, iin, carrier_hz, iload, after=0.0):
-    """Return a dict of figures. An empty 'onset' key means the rail never regulated."""
-    period = 1.0 / carrier_hz
-    if after >= time[-1]:
-        raise MeasureError(f"run ends at {time[-1]:.4g} s, before --after {after:.4g} s")
-    edges = wave.cycle_edges(time, period, start=after)
-    cycles = len(edges) - 1
-    if cycles < 2 * WINDOW_CYCLES:
-        raise MeasureError(f"only {cycles} carrier cycles after {after:.4g} s, "
-                           f"at least {2 * WINDOW_CYCLES} needed")
+def read_phases(name):
+    path = wave.resolve(name)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file")
+    phases = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in PHASES:
+            raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {fields[1]!r} is not a time")
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}:{number}: {fields[1]!r} is not a time")
+        phases[fields[0]] = value
+    if "start_end" not in phases:
+        raise MeasureError(f"{path}: no start_end line")
+    if "start_stop" in phases:
+        missing = [name for name in PHASES if name not in phases]
+        if missing:
+            raise MeasureError(f"{path}: the rail started but {', '.join(missing)} is missing")
+        order = [phases[name] for name in PHASES[1:]]
+        if any(later < earlier for earlier, later in zip(order, order[1:])):
+            raise MeasureError(f"{path}: phase times are out of order")
+    return phases
 
-    # CYCLE STATISTICS
-    peak = wave.cycle_peak(time, vin, edges)
-    amplitude = wave.trailing_mean(peak, WINDOW_CYCLES)
-    shunt = wave.cycle_mean(time, ishunt, edges)
-    rail = wave.cycle_mean(time, vout, edges)
-    power_in = wave.cycle_mean(time, vin * iin, edges)
 
-    # LAST ENTRY INTO REGULATION
-    regulating = (shunt > SHUNT_MIN_A) & (rail >= RAIL_LOW_V) & (rail <= RAIL_HIGH_V)
+class Cycles:
+    """Cycle statistics over one stretch of the run."""
+
+    def __init__(self, time, vin, vout, ishunt, iin, period, start, stop):
+        if stop > time[-1] + 0.5 * period:
+            raise MeasureError(f"run ends at {time[-1]:.5g} s, before {stop:.5g} s")
+        edges = wave.cycle_edges(time[time <= stop + 1e-12], period, start=start)
+        if len(edges) - 1 < 2 * WINDOW_CYCLES:
+            raise MeasureError(f"only {len(edges) - 1} carrier cycles from {start:.5g} to "
+                               f"{stop:.5g} s, at least {2 * WINDOW_CYCLES} needed")
+        self.edges = edges
+        self.amplitude = wave.trailing_mean(wave.cycle_peak(time, vin, edges), WINDOW_CYCLES)
+        self.rail = wave.cycle_mean(time, vout, edges)
+        self.shunt = wave.cycle_mean(time, ishunt, edges)
+        self.power = wave.cycle_mean(time, vin * iin, edges)
+
+    def regulating(self):
+        return (self.shunt > SHUNT_MIN_A) & (self.rail >= RAIL_LOW_V) & (self.rail <= RAIL_HIGH_V)
+
+
+# DEAD-RAIL START
+
+def start_amplitude(cycles):
+    started = np.nonzero(cycles.rail >= START_RAIL_V)[0]
+    if len(started) == 0:
+        raise MeasureError(f"the bench marked a start, but the rail never reached "
+                           f"{START_RAIL_V} V before it")
+    index = max(started[0], WINDOW_CYCLES - 1)
+    return 1e3 * cycles.amplitude[index]
+
+
+# ONSET ON THE SLOW RAMP
+
+def onset(cycles):
+    """Index of the cycle from which the rail regulates to the end, or None."""
+    regulating = cycles.regulating()
     outside = np.nonzero(~regulating)[0]
-    result = {"cycles": cycles, "rail_end": rail[-1], "shunt_end": shunt[-1],
-              "amp_end": amplitude[-1]}
     if len(outside) == 0:
-        raise MeasureError("the rail regulates from the first cycle after --after; "
+        raise MeasureError("the rail regulates from the start of the slow ramp; "
                            "the ramp must start below the onset")
-    if outside[-1] == cycles - 1:
-        result["onset"] = None
-        return result
-    onset = outside[-1] + 1
-    if onset < WINDOW_CYCLES - 1:
-        raise MeasureError(f"onset in cycle {onset}, fewer than {WINDOW_CYCLES} cycles after --after")
-    if cycles - onset < WINDOW_CYCLES:
-        raise MeasureError(f"run ends {cycles - onset} cycles after the rail entered regulation, "
-                           f"at least {WINDOW_CYCLES} needed")
+    if outside[-1] == len(regulating) - 1:
+        return None
+    index = outside[-1] + 1
+    if index < WINDOW_CYCLES - 1:
+        raise MeasureError(f"onset in cycle {index} of the slow ramp, "
+                           f"fewer than {WINDOW_CYCLES} cycles after its start")
+    return index
 
-    # FIGURES AT THE ONSET
-    window = slice(onset - WINDOW_CYCLES + 1, onset + 1)
-    input_power = power_in[window].mean()
+
+# EFFICIENCY AT THE HELD ONSET
+
+def efficiency(cycles, iload, onset_mv):
+    end = cycles.edges[-1]
+    if end - cycles.edges[0] < DRIFT_WINDOW:
+        raise MeasureError("the hold is shorter than the 10 us settling window")
+    centers = 0.5 * (cycles.edges[1:] + cycles.edges[:-1])
+    drift_cycles = centers >= end - DRIFT_WINDOW
+    drift = np.ptp(cycles.rail[drift_cycles])
+    if drift >= DRIFT_LIMIT:
+        raise MeasureError(f"the rail moves {1e3 * drift:.2f} mV in the last 10 us of the hold; "
+                           "the efficiency needs a settled rail")
+    window = centers >= end - SETTLE_WINDOW
+    held_mv = 1e3 * cycles.amplitude[window].mean()
+    if abs(held_mv - onset_mv) > 1e3 * HOLD_TOLERANCE:
+        raise MeasureError(f"amplitude held at {held_mv:.2f} mV, {held_mv - onset_mv:+.2f} mV "
+                           f"from the onset; the efficiency must be taken at the onset")
+    input_power = cycles.power[window].mean()
     if input_power <= 0:
-        raise MeasureError(f"input power at the onset is {input_power:.3g} W; "
+        raise MeasureError(f"input power in the hold is {input_power:.3g} W; "
                            "check the sign of the input current")
-    result.update(
-        onset=onset,
-        time=edges[onset],
-        amp_mv=1e3 * amplitude[onset],
-        vout_onset_v=rail[onset],
-        pce_pct=100.0 * iload * rail[window].mean() / input_power,
-        shunt=shunt[onset],
-    )
+    rail = cycles.rail[window].mean()
+    return rail, 100.0 * iload * rail / input_power
+
+
+def measure(time, vin, vout, ishunt, iin, phases, carrier_hz, iload):
+    """Figures of one search run; amp_mv is None when the rail never regulates."""
+    period = 1.0 / carrier_hz
+    if "start_stop" not in phases:
+        return {"start_mv": None, "amp_mv": None}
+    signals = (time, vin, vout, ishunt, iin, period)
+
+    start = Cycles(*signals, 0.0, phases["start_stop"])
+    result = {"start_mv": start_amplitude(start)}
+
+    ramp = Cycles(*signals, phases["ramp_start"], phases["hold_stop"])
+    index = onset(ramp)
+    if index is None:
+        result.update(amp_mv=None, rail_end=ramp.rail[-1], shunt_end=ramp.shunt[-1])
+        return result
+    result.update(amp_mv=1e3 * ramp.amplitude[index], onset_time=ramp.edges[index])
+
+    hold = Cycles(*signals, phases["hold_start"], phases["hold_stop"])
+    result["vout_onset_v"], result["pce_pct"] = efficiency(hold, iload, result["amp_mv"])
     return result
 
 
@@ -97,6 +180,7 @@ def main(argv=None):
     if carrier_hz <= 0 or iload <= 0:
         raise MeasureError("carrier frequency and load current must be positive")
 
+    phases = read_phases(args.phases)
     data = wave.load(args.file)
     time = data.time(args.time)
     if args.vin:
@@ -107,20 +191,24 @@ def main(argv=None):
     ishunt = data.column(args.ishunt)
     iin = data.column(args.iin)
 
-    result = measure(time, vin, vout, ishunt, iin, carrier_hz, iload, args.after)
-    if result["onset"] is None:
-        wave.note(f"onset.py: the rail never regulates to the end of the run "
-                  f"(last cycle: rail {result['rail_end']:.4f} V, "
-                  f"shunt {1e9 * result['shunt_end']:.1f} nA, "
-                  f"amplitude {1e3 * result['amp_end']:.1f} mV)")
-        wave.emit("amp_mv", NO_ONSET_MV)
+    result = measure(time, vin, vout, ishunt, iin, phases, carrier_hz, iload)
+    if result["start_mv"] is None:
+        wave.note("onset.py: the rail never started from 0 V on the start ramp")
+        wave.emit("start_mv", NEVER_MV)
+    else:
+        wave.emit("start_mv", result["start_mv"])
+    if result["amp_mv"] is None:
+        if "rail_end" in result:
+            wave.note(f"onset.py: the rail does not regulate at the end of the slow ramp "
+                      f"(rail {result['rail_end']:.4f} V, shunt {1e9 * result['shunt_end']:.1f} nA)")
+        wave.emit("amp_mv", NEVER_MV)
         wave.emit("pce_pct", 0.0)
         return 0
 
     wave.emit("amp_mv", result["amp_mv"])
     wave.emit("vout_onset_v", result["vout_onset_v"])
     wave.emit("pce_pct", result["pce_pct"])
-    print(f"onset at {1e6 * result['time']:.3f} us, shunt {1e9 * result['shunt']:.1f} nA")
+    print(f"onset at {1e6 * result['onset_time']:.3f} us")
     return 0
 
 

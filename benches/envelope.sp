@@ -1,0 +1,51 @@
+* beiloft carrier envelopes: slow rise, long fade to zero and return
+.include $ROOT/cir/beiloft.spice
+.include $ROOT/benches/coil.inc
+.include $ROOT/benches/agc.inc
+
+* ENVELOPE
+* The amplitude control follows a 300 us ramp from 0 to the range's amplitude
+* and holds it to 360 us. The envelope is then frozen, so the control cannot
+* wind up while the carrier is gone, and the emf fades to zero in 10 us, stays
+* off for 100 us and returns in 10 us.
+.param range_high = 0
+.param amplitude = {range_high > 0.5 ? amp_high : amp_low}
+vampset ampset 0 pwl(0 0 300u {amplitude})
+vagcon agcon 0 pwl(0 0 10n 1 359u 1 359.01u 0)
+venvfix envfix 0 dc 0
+vfade fade 0 pwl(0 1 360u 1 370u 0 470u 0 480u 1)
+
+* DUT, RANGE STRAP AND LOAD
+xdut rfp rfn range_hi vout pgood 0 beiloft
+rstraphi range_hi vout {range_high > 0.5 ? 1 : 1e12}
+rstraplo range_hi 0 {range_high > 0.5 ? 1e12 : 1}
+bload vout 0 i = {iload}*tanh(v(vout)/0.05)
+
+.control
+set num_threads=1
+option method=gear
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(pgood) v(rfp) v(rfn) v(xdut.vref) v(xdut.ready_b) v(ampset)
+tran 2n 560u
+
+* FIGURES
+let vin = v(rfp) - v(rfn)
+meas tran amp_hold max vin from=354u to=355u
+meas tran rail_hold avg v(vout) from=350u to=355u
+meas tran rail_off_min min v(vout) from=370u to=480u
+meas tran rail_peak max v(vout)
+meas tran rail_return_peak max v(vout) from=480u to=560u
+meas tran rail_end avg v(vout) from=555u to=560u
+meas tran pgood_end avg v(pgood) from=555u to=560u
+let amp_hold_mv = amp_hold*1000
+echo "amp_hold_mv = $&amp_hold_mv"
+echo "rail_hold_v = $&rail_hold"
+echo "rail_off_min_v = $&rail_off_min"
+echo "rail_peak_v = $&rail_peak"
+echo "rail_return_peak_v = $&rail_return_peak"
+echo "rail_end_v = $&rail_end"
+echo "pgood_end_v = $&pgood_end"
+wrdata envelope.dat v(vout) v(pgood) v(xdut.vref) v(xdut.ready_b) v(ampset)
+.endc
+.end

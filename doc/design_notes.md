@@ -82,3 +82,18 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** at tt the light-point fit was refused because its 36 kHz natural frequency is too slow for the 25 us left after the step (first full sign-off run, schematic).
 - **Cause:** with 3.3 uA in the shunt the light point is heavily damped, and the runs ended 25 us after the step.
 - **Fix:** the runs now end 50 us after the step. `signoff sim` of the loop bench then gave 75 and 89 degrees at tt and 87 and 89 at ff_hot.
+
+## The onset was taken mid-transient
+
+- **Seen:** on the 0.41 mV/us up-ramp at tt the shunt first passed 100 nA at 344.7 mV while the rail overshot to 1.195 V, and the bench reported 347.7 mV where the rail fell back through 1.10 V with the output capacitor giving up 1.17 uA. That lifted the efficiency to 33.2 %, against 27.4 % at a steady 348 mV. On a slow down-ramp the shunt let go at 329 to 331 mV.
+- **Cause:** the ramp started from a dead rail. Near the start threshold the surplus current is small, so the rail charges for tens of microseconds while the amplitude keeps rising, and the onset and efficiency were read during that charge.
+- **Fix:** the onset bench now starts the rail, steps the amplitude down until the shunt lets go, and then ramps up slowly from a live rail. The efficiency is taken with the amplitude held at the onset and the rail settled, and the dead-rail start is printed apart as start_mv.
+
+## Search flags that did not follow the shunt
+
+- **Seen:** the first quasi-static search steered on fb minus vref, low-passed over 1 us. At tt the flag dropped at 357 mV on the way down while the shunt still carried 5 uA, so the slow ramp began in regulation and meas/onset.py refused the run (signoff sim of the onset bench, tt, schematic).
+- **Cause:** at the light point the loop holds the rail 5 to 10 mV under its target with several microamps in the shunt, and it settles over about 20 us, so fb minus vref says little about the shunt current.
+- **Fix:** the search pauses the transient every 2 us and reads the mean shunt current and rail of the last 2 us.
+- **Seen next:** a start point estimated from the shunt currents of two 15 us holds, 10 mV apart, landed at 292 mV. The rail collapsed there, and the slow ramp had to restart it from 0 V at 0.1 mV/us, which took over 340 us (same bench, tt).
+- **Cause:** neither hold had settled, so the slope was about half its settled value and the start point far too low.
+- **Fix:** the search steps down 6 mV every 12 us until the shunt lets go, which ends at most a step or two under the onset.
