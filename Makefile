@@ -7,7 +7,7 @@ CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematic check-generated startup efficiency onset test unit signoff pending clean
+.PHONY: all setup netlist schematic check-generated layout layout-image startup efficiency onset test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -45,6 +45,24 @@ check-generated: setup
 	$(PYTHON) xschem/gen_rectifier_core.py
 	cmp xschem/rectifier_core.sch build/generated/rectifier_core.sch
 	cmp xschem/rectifier_core.sym build/generated/rectifier_core.sym
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/rectifier_core.gds build/layout/rectifier_core.spice
+
+build/layout/rectifier_core.gds: layout/rectifier_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# The drawn core carries its own wiring, so LVS compares it with the schematic less its estimated wire loads.
+build/layout/rectifier_core.spice: build/xschem/rectifier_core.spice
+	@mkdir -p $(@D)
+	grep -v -i ' cparasitic ' $< > $@
+
+layout-image: build/layout/rectifier_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/rectifier_core_layout.png -rd width=900 -r layout/render.py
 
 # BENCHES WHILE DESIGNING
 startup: netlist

@@ -1,0 +1,450 @@
+# SIZES
+set levels 3                                    ;# levels in each ladder
+set switch_n {model sg13_lv_nmos finger 10 l 0.13 fingers 30}
+set switch_p {model sg13_lv_pmos finger 10 l 0.13 fingers 30}
+set pump {unit 25 nx 4 ny 4}                    ;# cap_cmim unit cells of one pump capacitor
+set bypass_p {model sg13_lv_pmos finger 5 l 0.5 fingers 4}
+set bypass_n {model sg13_lv_nmos finger 5 l 2 fingers 2}
+set inverter_p {model sg13_lv_pmos finger 1 l 1 fingers 1}
+set inverter_n {model sg13_lv_nmos finger 0.5 l 1 fingers 1}
+
+# BODIES
+set body_p source                               ;# source or gate
+set isolated_n 1                                ;# LCPp NMOS in isolated p-wells on their lower rail
+
+# SPACINGS
+set cell_gap 2.0
+set row_gap 1.5
+set strap 1.0                                   ;# height of a Metal4 strap under a row
+set strap_space 0.6
+set zone_gap 0.8
+set iso_gap 1.5                                 ;# deep n-well edge to the cells inside it
+set bus 0.6                                     ;# Metal3 bus width
+set bus_pitch 3.0
+set cap_gap 6.0                                 ;# caps to the nearest bus
+set band_gap 4.0
+set spine 6.0                                   ;# Metal5 strips joining the pump plates of one side
+
+set out build/layout/rectifier_core.gds
+
+proc um {value} {format %.3f [expr {round($value / 0.005) * 0.005}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc centre {x y half_width half_height} {list [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]}
+
+# DEVICE PLACEMENT
+# Every cell is generated at the origin, measured and moved, so only its centre matters.
+# Magic drops a second copy of a cell placed exactly on the first, so rows park their cells apart.
+proc place {name generator parameters x y flip} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [um [expr {$x - ($x1 + $x2) / 2.0}]]um
+    move n [um [expr {$y - ($y1 + $y2) / 2.0}]]um
+    if {$flip < 0} {upsidedown}
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
+}
+
+# A finger under 0.65 um leaves no Metal2 space between its stripes and the generator's gate vias, so
+# such a device is drawn without them and without a guard ring, and gets its gate via above the finger.
+proc narrow {size} {expr {[dict get $size finger] < 0.65}}
+
+proc mos_parameters {size fingers} {
+    set guard [expr {![narrow $size]}]
+    list w [dict get $size finger] l [dict get $size l] nf $fingers m 1 guard $guard conn_gates 1 \
+        viasrc 80 viadrn 80 viagate [expr {$guard ? 100 : 0}] viagl 100 viagr 100 doports 0
+}
+
+# ROWS
+# A row is a line of MOS cells with its Metal4 straps on the side away from the gates.
+# Each cell is {name size fingers drain gate source body}.
+set rows {}
+
+proc row {tag cells straps cursor flip {isolated 0}} {
+    global cell_gap zone_gap strap strap_space iso_gap row_gap rows
+    set widths {}
+    set half 0
+    set parking [expr {$cursor * 10.0}]
+    foreach cell $cells {
+        lassign $cell name size fingers
+        set parking [expr {$parking - 1000}]
+        set extent [place $name [dict get $size model] [mos_parameters $size $fingers] $parking -5000 1]
+        lappend widths [lindex $extent 0]
+        set half [expr {max($half, [lindex $extent 1])}]
+    }
+    set total [expr {-$cell_gap}]
+    foreach width $widths {set total [expr {$total + 2 * $width + $cell_gap}]}
+    set reach [expr {$half + $zone_gap + ($isolated ? $iso_gap + 1.2 : 0)}]
+    set zone [expr {[llength $straps] * ($strap + $strap_space)}]
+    set y [expr {$cursor + $flip * ($zone + $reach)}]
+    set x [expr {-$total / 2.0}]
+    set placed {}
+    foreach cell $cells width $widths {
+        lassign $cell name size fingers
+        set x [expr {$x + $width}]
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        move e [um [expr {$x - ($x1 + $x2) / 2.0}]]um
+        move n [um [expr {$y - ($y1 + $y2) / 2.0}]]um
+        if {$flip < 0} {upsidedown}
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        select clear
+        lappend placed [concat $cell [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        set x [expr {$x + $width + $cell_gap}]
+    }
+    set levels {}
+    set edge [expr {$y - $flip * $reach}]
+    foreach net $straps {
+        set far [expr {$edge - $flip * $strap}]
+        lappend levels $net [list [expr {min($edge, $far)}] [expr {max($edge, $far)}]]
+        set edge [expr {$far - $flip * $strap_space}]
+    }
+    lappend rows [dict create tag $tag y $y flip $flip half $half left [expr {-$total / 2.0}] \
+        right [expr {$total / 2.0}] cells $placed straps $levels isolated $isolated]
+    return [expr {$y + $flip * ($half + $row_gap)}]
+}
+
+# Moves the last rows, cells and straps together, to centre them on their pump capacitors.
+proc shift_rows {count shift} {
+    global rows
+    set shift [um $shift]
+    set moved {}
+    foreach r [lrange $rows end-[expr {$count - 1}] end] {
+        set cells {}
+        foreach cell [dict get $r cells] {
+            select cell [lindex $cell 0]
+            move n ${shift}um
+            lappend cells [lreplace $cell end end [expr {[lindex $cell end] + $shift}]]
+        }
+        select clear
+        dict set r cells $cells
+        dict set r y [expr {[dict get $r y] + $shift}]
+        set straps {}
+        dict for {net span} [dict get $r straps] {
+            lappend straps $net [list [expr {[lindex $span 0] + $shift}] [expr {[lindex $span 1] + $shift}]]
+        }
+        dict set r straps $straps
+        lappend moved $r
+    }
+    set rows [concat [lrange $rows 0 end-$count] $moved]
+}
+
+# CELL WIRING
+# Drains sit on even diffusion stripes, counted from the left, and sources on odd ones.
+# The generator puts gate Metal2 at both ends of the fingers, so every stripe drops to its strap on Metal3.
+# The gate leaves along the left edge of the cell and the body along the right.
+proc wire_cell {cell flip straps} {
+    lassign $cell name size fingers drain gate source body x y
+    set pitch [expr {[dict get $size l] + 0.38}]
+    set finger [dict get $size finger]
+    set ring [expr {$fingers / 2.0 * $pitch + 0.51}]
+    set reach [expr {max(0.1, 0.4 * $finger - 0.15)}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set net [expr {$k % 2 ? $source : $drain}]
+        lassign [dict get $straps $net] low high
+        set sx [expr {$x + ($k - $fingers / 2.0) * $pitch}]
+        rect via2 [expr {$sx - 0.1}] [expr {$y + $flip * 0.1}] [expr {$sx + 0.1}] [expr {$y - $flip * $reach}]
+        if {[narrow $size]} {rect m2 [expr {$sx - 0.1}] [expr {$y - 0.4}] [expr {$sx + 0.1}] [expr {$y + 0.4}]}
+        rect m3 [expr {$sx - 0.1}] [expr {$y + $flip * 0.2}] [expr {$sx + 0.1}] [expr {$flip > 0 ? $low : $high}]
+        rect via3 [expr {$sx - 0.1}] [expr {$low + 0.05}] [expr {$sx + 0.1}] [expr {$high - 0.05}]
+    }
+
+    if {[narrow $size]} {
+        set near [expr {$y + $flip * ($finger / 2.0 + 0.4)}]
+        set far [expr {$y + $flip * ($finger / 2.0 + 0.7)}]
+        set bar 0.3
+        rect m1 [expr {$x - 0.4}] [expr {$y + $flip * ($finger / 2.0 + 0.14)}] [expr {$x + 0.4}] [expr {$far + $flip * 0.05}]
+        rect via1 [expr {$x - $bar}] $near [expr {$x + $bar}] $far
+    } else {
+        set near [expr {$y + $flip * ($finger / 2.0 + 0.12)}]
+        set far [expr {$y + $flip * ($finger / 2.0 + 0.32)}]
+        set bar [expr {$fingers / 2.0 * $pitch - 0.1}]
+    }
+    rect via2 [expr {$x - $bar}] $near [expr {$x + $bar}] $far
+    rect m3 [expr {$x - $ring - 0.15}] $near [expr {$x + $bar + 0.1}] $far
+    lassign [dict get $straps $gate] low high
+    rect m3 [expr {$x - $ring - 0.15}] $far [expr {$x - $ring + 0.15}] [expr {$flip > 0 ? $low : $high}]
+    rect via3 [expr {$x - $ring - 0.1}] [expr {$low + 0.05}] [expr {$x - $ring + 0.1}] [expr {$high - 0.05}]
+
+    if {[dict exists $straps $body] && ![narrow $size]} {
+        lassign [dict get $straps $body] low high
+        set rx [expr {$x + $ring}]
+        rect via2 [expr {$rx - 0.1}] [expr {$y - 0.3}] [expr {$rx + 0.1}] [expr {$y + 0.3}]
+        rect m3 [expr {$rx - 0.15}] [expr {$y + $flip * 0.3}] [expr {$rx + 0.15}] [expr {$flip > 0 ? $low : $high}]
+        rect via3 [expr {$rx - 0.1}] [expr {$low + 0.05}] [expr {$rx + 0.1}] [expr {$high - 0.05}]
+    }
+}
+
+# PAIRS
+# Every pair is drawn A B B A, each half with half the fingers, so both share one centroid.
+proc pair {prefix size u w rail body} {
+    set half [expr {[dict get $size fingers] / 2}]
+    set gate_body [expr {$body eq "gate"}]
+    set a_body [expr {$gate_body ? $w : $body}]
+    set b_body [expr {$gate_body ? $u : $body}]
+    list [list ${prefix}A1 $size $half $u $w $rail $a_body] [list ${prefix}B1 $size $half $w $u $rail $b_body] \
+         [list ${prefix}B2 $size $half $w $u $rail $b_body] [list ${prefix}A2 $size $half $u $w $rail $a_body]
+}
+
+proc p_body {rail} {
+    global body_p
+    expr {$body_p eq "gate" ? "gate" : $rail}
+}
+
+# FLOOR PLAN
+cellname rename (UNNAMED) rectifier_core
+load rectifier_core
+# The CCR sits on y = 0. LCPp levels grow upwards and LCPn levels downwards as its mirror image.
+set unit [dict get $pump unit]
+set cap_pitch [expr {$unit + 1.2}]
+set cap_width [expr {[dict get $pump nx] * $cap_pitch}]
+set cap_height [expr {[dict get $pump ny] * $cap_pitch}]
+
+set top [row ccr_p [pair MPC $switch_p rfp rfn cp [p_body cp]] {rfp rfn cp} 0 1]
+set bottom [row ccr_n [pair MNC $switch_n rfp rfn cn vss] {rfp rfn cn} 0 -1]
+
+set bands {}
+foreach side {p n} flip {1 -1} {
+    set cursor [expr {$side eq "p" ? $top : $bottom}]
+    for {set k 1} {$k <= $levels} {incr k} {
+        set u ${side}u$k
+        set w ${side}w$k
+        if {$side eq "p"} {
+            set lower [expr {$k == 1 ? "cp" : "dp[expr {$k - 1}]"}]
+            set upper [expr {$k == $levels ? "vout" : "dp$k"}]
+            set first [pair MNP$k $switch_n $u $w $lower $lower]
+            set first_straps [list $u $w $lower]
+            set second [pair MPP$k $switch_p $u $w $upper [p_body $upper]]
+            set second_straps [list $u $w $upper]
+            if {$k == 1} {
+                lappend second [list MBYPP $bypass_p [dict get $bypass_p fingers] $upper range_hi_b vout vout]
+                lappend second_straps vout range_hi_b
+            }
+            set isolated $isolated_n
+        } else {
+            set upper [expr {$k == 1 ? "cn" : "dn[expr {$k - 1}]"}]
+            set lower [expr {$k == $levels ? "vss" : "dn$k"}]
+            set first [pair MPN$k $switch_p $u $w $upper [p_body $upper]]
+            set first_straps [list $u $w $upper]
+            set second [pair MNN$k $switch_n $u $w $lower vss]
+            set second_straps [list $u $w $lower]
+            if {$k == 1} {
+                lappend second [list MBYPN $bypass_n [dict get $bypass_n fingers] $lower range_hi vss vss] \
+                    [list MINVN $inverter_n [dict get $inverter_n fingers] range_hi_b range_hi vss vss] \
+                    [list MINVP $inverter_p [dict get $inverter_p fingers] range_hi_b range_hi vout vout]
+                lappend second_straps vss range_hi range_hi_b vout
+            }
+            set isolated 0
+        }
+        set start [expr {$cursor + $flip * $band_gap / 2.0}]
+        set cursor [row ${side}${k}_first $first $first_straps $start $flip [expr {$side eq "p" && $isolated}]]
+        set cursor [row ${side}${k}_second $second $second_straps $cursor $flip]
+        set height [expr {abs($cursor - $start)}]
+        if {$height < $cap_height} {
+            set shift [expr {$flip * ($cap_height - $height) / 2.0}]
+            shift_rows 2 $shift
+            set cursor [expr {$start + $flip * $cap_height}]
+        }
+        lappend bands [dict create u $u w $w centre [expr {$start + $flip * max($height, $cap_height) / 2.0}]]
+        set cursor [expr {$cursor + $flip * $band_gap / 2.0}]
+    }
+}
+
+# BUS POSITIONS
+set left 0
+set right 0
+foreach r $rows {
+    set left [expr {min($left, [dict get $r left])}]
+    set right [expr {max($right, [dict get $r right])}]
+}
+set x_u [expr {$left - $bus_pitch}]
+set x_link [expr {$x_u - $bus_pitch}]
+set x_vout [expr {$right + $bus_pitch}]
+set x_vss [expr {$x_vout + $bus_pitch}]
+set x_rhb [expr {$x_vss + $bus_pitch}]
+set x_w [expr {$x_rhb + $bus_pitch}]
+set cap_right [expr {$x_link - $cap_gap}]
+set cap_left [expr {$cap_right - $cap_width}]
+set cap_w_left [expr {$x_w + $cap_gap}]
+set x_rfp [expr {$cap_right - 3.0}]
+set x_rfn [expr {$cap_w_left + 3.0}]
+
+proc bus_x {net} {
+    global x_u x_w x_link x_vout x_vss x_rhb x_rfp x_rfn
+    switch -glob -- $net {
+        rfp {return $x_rfp}
+        rfn {return $x_rfn}
+        ?u* {return $x_u}
+        ?w* {return $x_w}
+        vout {return $x_vout}
+        vss {return $x_vss}
+        range_hi_b {return $x_rhb}
+        range_hi {return ""}
+        default {return $x_link}
+    }
+}
+
+# STRAPS AND CELL WIRING
+array set reach {}
+foreach r $rows {
+    set straps [dict get $r straps]
+    foreach cell [dict get $r cells] {
+        wire_cell $cell [dict get $r flip] $straps
+    }
+    dict for {net span} $straps {
+        lassign $span low high
+        set x1 [expr {[dict get $r left] - 0.5}]
+        set x2 [expr {[dict get $r right] + 0.5}]
+        set bx [bus_x $net]
+        if {$bx ne ""} {
+            set x1 [expr {min($x1, $bx - 0.6)}]
+            set x2 [expr {max($x2, $bx + 0.6)}]
+            rect via3 [expr {$bx - 0.2}] [expr {$low + 0.1}] [expr {$bx + 0.2}] [expr {$high - 0.1}]
+            lappend reach($net) $low $high
+        }
+        rect m4 $x1 $low $x2 $high
+    }
+}
+
+# ISOLATED WELLS
+# The kit's ring overlaps the deep n-well by 0.365 um, so it is widened inwards to the 0.62 um that nmosi.d asks.
+# The ring is tied to the row's lower rail at its corner, clear of every diffusion stripe.
+if {$isolated_n} {
+    foreach r $rows {
+        if {![dict get $r isolated]} continue
+        set y [dict get $r y]
+        set reach_y [expr {[dict get $r half] + $iso_gap}]
+        set x1 [expr {[dict get $r left] - $iso_gap}]
+        set x2 [expr {[dict get $r right] + $iso_gap}]
+        box values [um $x1] [um [expr {$y - $reach_y}]] [um $x2] [um [expr {$y + $reach_y}]]
+        sg13g2::deep_nwell_draw
+        set x1n [expr {$x1 - 0.425}]
+        set x2n [expr {$x2 + 0.425}]
+        set y1n [expr {$y - $reach_y - 0.425}]
+        set y2n [expr {$y + $reach_y + 0.425}]
+        rect nwell $x1n $y1n [expr {$x1 + 0.8}] $y2n
+        rect nwell [expr {$x2 - 0.8}] $y1n $x2n $y2n
+        rect nwell $x1n $y1n $x2n [expr {$y - $reach_y + 0.8}]
+        rect nwell $x1n [expr {$y + $reach_y - 0.8}] $x2n $y2n
+        set lower [lindex [dict keys [dict get $r straps]] 2]
+        lassign [dict get $r straps $lower] low high
+        set tx [expr {$x1 + 0.6}]
+        set ty [expr {$y - $reach_y}]
+        rect m1 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
+        rect via1 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+        rect via2 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+        rect m3 [expr {$tx - 0.2}] [expr {$ty + 0.2}] [expr {$tx + 0.2}] $low
+        rect via3 [expr {$tx - 0.1}] [expr {$low + 0.05}] [expr {$tx + 0.1}] [expr {$high - 0.05}]
+    }
+}
+
+# PUMP CAPACITORS
+# A top plate comes down onto its node's strap nearest the CCR, where no other strap crosses the bus.
+proc landing {net} {
+    global rows
+    foreach r $rows {
+        if {[dict exists [dict get $r straps] $net]} {
+            lassign [dict get $r straps $net] low high
+            return [expr {($low + $high) / 2.0}]
+        }
+    }
+}
+
+# Unit cells abut on their Metal5 plates. Narrow Metal5 spines join the blocks of one side, because
+# plain Metal5 wider than 30 um needs slits.
+set cap_cell ""
+set count 0
+foreach band $bands {
+    foreach net [list [dict get $band u] [dict get $band w]] x0 [list $cap_left $cap_w_left] {
+        set y0 [expr {[dict get $band centre] - $cap_height / 2.0}]
+        for {set i 0} {$i < [dict get $pump nx]} {incr i} {
+            for {set j 0} {$j < [dict get $pump ny]} {incr j} {
+                set cx [expr {$x0 + ($i + 0.5) * $cap_pitch}]
+                set cy [expr {$y0 + ($j + 0.5) * $cap_pitch}]
+                place C[incr count] cap_cmim [list w $unit l $unit doports 0] $cx $cy 1
+            }
+        }
+        rect m6 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$x0 + $cap_width - 0.8}] [expr {$y0 + $cap_height - 0.8}]
+
+        set bx [bus_x $net]
+        set by [landing $net]
+        set inner [expr {$x0 < 0 ? $x0 + $cap_width - 0.8 : $x0 + 0.8}]
+        rect m6 $inner [expr {$by - 1.6}] $bx [expr {$by + 1.6}]
+        rect m6 [expr {$bx - 1.6}] [expr {$by - 1.6}] [expr {$bx + 1.6}] [expr {$by + 1.6}]
+        rect m5 [expr {$bx - 1.2}] [expr {$by - 1.2}] [expr {$bx + 1.2}] [expr {$by + 1.2}]
+        rect via5 [expr {$bx - 1.0}] [expr {$by - 1.0}] [expr {$bx + 1.0}] [expr {$by + 1.0}]
+        rect via4 [expr {$bx - 0.5}] [expr {$by - 0.35}] [expr {$bx + 0.5}] [expr {$by + 0.35}]
+    }
+}
+
+set low 0
+set high 0
+foreach r $rows {
+    dict for {net span} [dict get $r straps] {
+        set low [expr {min($low, [lindex $span 0])}]
+        set high [expr {max($high, [lindex $span 1])}]
+    }
+}
+foreach band $bands {
+    set low [expr {min($low, [dict get $band centre] - $cap_height / 2.0)}]
+    set high [expr {max($high, [dict get $band centre] + $cap_height / 2.0)}]
+}
+foreach x0 [list $cap_left $cap_w_left] {
+    foreach offset [list 0 [expr {($cap_width - $spine) / 2.0}] [expr {$cap_width - $spine}]] {
+        rect m5 [expr {$x0 + $offset}] $low [expr {$x0 + $offset + $spine}] $high
+    }
+}
+
+# RF FEEDS
+foreach net {rfp rfn} {
+    set bx [bus_x $net]
+    lassign [list [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)]] y1 y2
+    rect m4 [expr {$bx - 0.7}] $y1 [expr {$bx + 0.7}] $y2
+    rect via3 [expr {$bx - 0.2}] [expr {$y1 + 0.1}] [expr {$bx + 0.2}] [expr {$y2 - 0.1}]
+    rect via4 [expr {$bx - 0.5}] [expr {$y1 + 0.1}] [expr {$bx + 0.5}] [expr {$y2 - 0.1}]
+}
+
+# BUSES
+foreach net [array names reach] {
+    set bx [bus_x $net]
+    set ys $reach($net)
+    rect m3 [expr {$bx - $bus / 2.0}] [tcl::mathfunc::min {*}$ys] [expr {$bx + $bus / 2.0}] [tcl::mathfunc::max {*}$ys]
+}
+
+# PORTS
+proc port_label {text layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $text c $layer
+    port make
+}
+
+foreach r $rows {
+    dict for {net span} [dict get $r straps] {
+        if {$net in {vout vss range_hi}} {
+            lassign $span low high
+            set x [expr {$net eq "range_hi" ? [dict get $r right] : [bus_x $net] - 0.6}]
+            if {![info exists labelled($net)]} {
+                port_label $net m4 [expr {$x - 0.4}] $low $x $high
+                set labelled($net) 1
+            }
+        }
+    }
+}
+port_label rfp m5 [expr {$cap_left + 1}] [expr {$low + 1}] [expr {$cap_left + 3}] [expr {$low + 3}]
+port_label rfn m5 [expr {$cap_w_left + $cap_width - 3}] [expr {$low + 1}] [expr {$cap_w_left + $cap_width - 1}] [expr {$low + 3}]
+
+# OUTPUT
+select top cell
+file mkdir [file dirname $out]
+gds write $out
+puts "wrote $out"
+quit -noprompt
