@@ -62,7 +62,7 @@ build/layout/rectifier_core.spice: build/xschem/rectifier_core.spice
 	grep -v -i ' cparasitic ' $< > $@
 
 layout-image: build/layout/rectifier_core.gds
-	klayout -zz -rd gds=$< -rd png=doc/rectifier_core_layout.png -rd width=900 -r layout/render.py
+	klayout -zz -rd gds=$< -rd png=doc/rectifier_core_layout.png -rd width=600 -r layout/render.py
 
 # BENCHES WHILE DESIGNING
 startup: netlist
@@ -83,7 +83,7 @@ pending:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: check-generated netlist unit pending
+test: check-generated netlist layout unit pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
 
