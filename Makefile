@@ -56,10 +56,11 @@ build/layout/rectifier_core.gds: layout/rectifier_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@
 
-# The drawn core carries its own wiring, so LVS compares it with the schematic less its estimated wire loads.
+# LVS copy of the schematic: the drawn core carries its own wiring, so the estimated wire loads go. signoff
+# knows no isolbox device, so those go too, and the LCPp NMOS bodies on their lower rails prove the wells.
 build/layout/rectifier_core.spice: build/xschem/rectifier_core.spice
 	@mkdir -p $(@D)
-	grep -v -i ' cparasitic ' $< > $@
+	grep -v -i -E ' (cparasitic|isolbox) ' $< > $@
 
 layout-image: build/layout/rectifier_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/rectifier_core_layout.png -rd width=600 -r layout/render.py

@@ -11,6 +11,7 @@ set inverter_n {model sg13_lv_nmos finger 0.5 l 1 fingers 1}
 # BODIES
 set body_p source                               ;# source or gate
 set isolated_n 1                                ;# LCPp NMOS in isolated p-wells on their lower rail
+set well_tie upper                              ;# deep n-well of those p-wells: lower or upper rail
 
 # SPACINGS
 set cell_gap 2.0
@@ -317,9 +318,11 @@ foreach r $rows {
 
 # ISOLATED WELLS
 # The kit's ring overlaps the deep n-well by 0.365 um, so it is widened inwards to the 0.62 um that nmosi.d asks.
-# The ring is tied to the row's lower rail at its corner, clear of every diffusion stripe.
+# The ring is tied to the level's lower rail in its own straps, at a corner, or to the upper rail in the
+# straps of the PMOS row next to it, between that row's first two cells. Both stay clear of every stripe.
 if {$isolated_n} {
-    foreach r $rows {
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        set r [lindex $rows $index]
         if {![dict get $r isolated]} continue
         set y [dict get $r y]
         set reach_y [expr {[dict get $r half] + $iso_gap}]
@@ -335,14 +338,24 @@ if {$isolated_n} {
         rect nwell [expr {$x2 - 0.8}] $y1n $x2n $y2n
         rect nwell $x1n $y1n $x2n [expr {$y - $reach_y + 0.8}]
         rect nwell $x1n [expr {$y + $reach_y - 0.8}] $x2n $y2n
-        set lower [lindex [dict keys [dict get $r straps]] 2]
-        lassign [dict get $r straps $lower] low high
+
         set tx [expr {$x1 + 0.6}]
-        set ty [expr {$y - $reach_y}]
+        if {$well_tie eq "upper"} {
+            set neighbour [lindex $rows [expr {$index + 1}]]
+            set straps [dict get $neighbour straps]
+            set ty [expr {$y + $reach_y}]
+            lassign [dict get $neighbour cells] first second
+            set gap [expr {([lindex $first end-1] + [lindex $second end-1]) / 2.0}]
+            if {$gap > $x1 + 0.6 && $gap < $x2 - 0.6} {set tx $gap}
+        } else {
+            set straps [dict get $r straps]
+            set ty [expr {$y - $reach_y}]
+        }
+        lassign [dict get $straps [lindex [dict keys $straps] 2]] low high
         rect m1 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
         rect via1 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
         rect via2 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
-        rect m3 [expr {$tx - 0.2}] [expr {$ty + 0.2}] [expr {$tx + 0.2}] $low
+        rect m3 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty > $high ? $low : $high}]
         rect via3 [expr {$tx - 0.1}] [expr {$low + 0.05}] [expr {$tx + 0.1}] [expr {$high - 0.05}]
     }
 }
