@@ -1,17 +1,17 @@
 # SIZES
-set levels 3                                    ;# levels in each ladder
-set switch_n {model sg13_lv_nmos finger 10 l 0.13 fingers 30}
-set switch_p {model sg13_lv_pmos finger 10 l 0.13 fingers 30}
-set pump {unit 25 nx 4 ny 4}                    ;# cap_cmim unit cells of one pump capacitor
+set levels 2                                    ;# levels in each ladder
+set switch_n {model sg13_lv_nmos finger 7.5 l 0.5 fingers 20}    ;# 150 um; an even count for A B B A
+set switch_p {model sg13_lv_pmos finger 10 l 0.25 fingers 120}
+set pump {unit 28.34 nx 6 ny 6}                ;# 28,900 um2 a pump; the generator stops at 30 um
 set bypass_p {model sg13_lv_pmos finger 5 l 0.5 fingers 4}
 set bypass_n {model sg13_lv_nmos finger 5 l 2 fingers 2}
 set inverter_p {model sg13_lv_pmos finger 1 l 1 fingers 1}
 set inverter_n {model sg13_lv_nmos finger 0.5 l 1 fingers 1}
 
 # BODIES
-set body_p source                               ;# source or gate
+set body_p gate                                 ;# source or gate
 set isolated_n 1                                ;# LCPp NMOS in isolated p-wells on their lower rail
-set well_tie upper                              ;# deep n-well of those p-wells: lower or upper rail
+set well_tie vout                               ;# deep n-well of those p-wells: lower, upper or a net
 
 # SPACINGS
 set cell_gap 2.0
@@ -224,6 +224,7 @@ foreach side {p n} flip {1 -1} {
             set upper [expr {$k == $levels ? "vout" : "dp$k"}]
             set first [pair MNP$k $switch_n $u $w $lower $lower]
             set first_straps [list $u $w $lower]
+            if {$isolated_n && $well_tie ni {lower upper}} {lappend first_straps $well_tie}
             set second [pair MPP$k $switch_p $u $w $upper [p_body $upper]]
             set second_straps [list $u $w $upper]
             if {$k == 1} {
@@ -273,9 +274,9 @@ set x_vout [expr {$right + $bus_pitch}]
 set x_vss [expr {$x_vout + $bus_pitch}]
 set x_rhb [expr {$x_vss + $bus_pitch}]
 set x_w [expr {$x_rhb + $bus_pitch}]
-set cap_right [expr {$x_link - $cap_gap}]
+set cap_right [expr {round(($x_link - $cap_gap) * 100) / 100.0}]
 set cap_left [expr {$cap_right - $cap_width}]
-set cap_w_left [expr {$x_w + $cap_gap}]
+set cap_w_left [expr {round(($x_w + $cap_gap) * 100) / 100.0}]
 set x_rfp [expr {$cap_right - 3.0}]
 set x_rfn [expr {$cap_w_left + 3.0}]
 
@@ -318,8 +319,9 @@ foreach r $rows {
 
 # ISOLATED WELLS
 # The kit's ring overlaps the deep n-well by 0.365 um, so it is widened inwards to the 0.62 um that nmosi.d asks.
-# The ring is tied to the level's lower rail in its own straps, at a corner, or to the upper rail in the
-# straps of the PMOS row next to it, between that row's first two cells. Both stay clear of every stripe.
+# The ring is tied at a corner to a strap of its own row (the lower rail or a net of its own), or to the
+# upper rail in the straps of the PMOS row next to it, between that row's first two cells. Each tie stays
+# clear of every diffusion stripe.
 if {$isolated_n} {
     for {set index 0} {$index < [llength $rows]} {incr index} {
         set r [lindex $rows $index]
@@ -347,11 +349,13 @@ if {$isolated_n} {
             lassign [dict get $neighbour cells] first second
             set gap [expr {([lindex $first end-1] + [lindex $second end-1]) / 2.0}]
             if {$gap > $x1 + 0.6 && $gap < $x2 - 0.6} {set tx $gap}
+            set net [lindex [dict keys $straps] 2]
         } else {
             set straps [dict get $r straps]
             set ty [expr {$y - $reach_y}]
+            set net [expr {$well_tie eq "lower" ? [lindex [dict keys $straps] 2] : $well_tie}]
         }
-        lassign [dict get $straps [lindex [dict keys $straps] 2]] low high
+        lassign [dict get $straps $net] low high
         rect m1 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
         rect via1 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
         rect via2 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
@@ -361,6 +365,7 @@ if {$isolated_n} {
 }
 
 # PUMP CAPACITORS
+# Unit corners are kept on a 10 nm grid, so the TopMetal1 sheet meets every unit plate without a sliver.
 # A top plate comes down onto its node's strap nearest the CCR, where no other strap crosses the bus.
 proc landing {net} {
     global rows
@@ -378,7 +383,7 @@ set cap_cell ""
 set count 0
 foreach band $bands {
     foreach net [list [dict get $band u] [dict get $band w]] x0 [list $cap_left $cap_w_left] {
-        set y0 [expr {[dict get $band centre] - $cap_height / 2.0}]
+        set y0 [expr {round(([dict get $band centre] - $cap_height / 2.0) * 100) / 100.0}]
         for {set i 0} {$i < [dict get $pump nx]} {incr i} {
             for {set j 0} {$j < [dict get $pump ny]} {incr j} {
                 set cx [expr {$x0 + ($i + 0.5) * $cap_pitch}]
