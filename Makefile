@@ -7,7 +7,7 @@ CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematic check-generated layout layout-image startup efficiency onset test unit signoff pending clean
+.PHONY: all setup netlist schematic check-generated layout layout-image check-wells startup efficiency onset test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -62,6 +62,11 @@ build/layout/rectifier_core.spice: build/xschem/rectifier_core.spice
 	@mkdir -p $(@D)
 	grep -v -i -E ' (cparasitic|isolbox) ' $< > $@
 
+# LVS sees no device on the deep n-wells, so their ties are checked apart: none may float.
+check-wells: build/layout/rectifier_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_wells.tcl > build/layout/wells.log 2>&1 || true
+	@grep -E '^(deep n-well|PASS|FAIL)' build/layout/wells.log; grep -q '^PASS' build/layout/wells.log
+
 layout-image: build/layout/rectifier_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/rectifier_core_layout.png -rd width=600 -r layout/render.py
 
@@ -84,7 +89,7 @@ pending:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: check-generated netlist layout unit pending
+test: check-generated netlist layout check-wells unit pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
 

@@ -354,6 +354,8 @@ if {$isolated_n} {
             set straps [dict get $r straps]
             set ty [expr {$y - $reach_y}]
             set net [expr {$well_tie eq "lower" ? [lindex [dict keys $straps] 2] : $well_tie}]
+            lassign [dict get $straps $net] low high
+            rect m4 [expr {$tx - 0.3}] $low [dict get $r left] $high
         }
         lassign [dict get $straps $net] low high
         rect m1 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
