@@ -65,7 +65,8 @@ proc mos_parameters {size fingers} {
 }
 
 # ROWS
-# A row is a line of MOS cells with its Metal4 straps on the side away from the gates.
+# A row is a line of MOS cells with its Metal4 straps on the side away from the gates. The rail strap
+# runs between the two pump nodes, so both couple to it alike.
 # Each cell is {name size fingers drain gate source body}.
 set rows {}
 
@@ -210,8 +211,8 @@ set cap_pitch [expr {$unit + 1.2}]
 set cap_width [expr {[dict get $pump nx] * $cap_pitch}]
 set cap_height [expr {[dict get $pump ny] * $cap_pitch}]
 
-set top [row ccr_p [pair MPC $switch_p rfp rfn cp [p_body cp]] {rfp rfn cp} 0 1]
-set bottom [row ccr_n [pair MNC $switch_n rfp rfn cn vss] {rfp rfn cn} 0 -1]
+set top [row ccr_p [pair MPC $switch_p rfp rfn cp [p_body cp]] {rfp cp rfn} 0 1]
+set bottom [row ccr_n [pair MNC $switch_n rfp rfn cn vss] {rfp cn rfn} 0 -1]
 
 set bands {}
 foreach side {p n} flip {1 -1} {
@@ -223,10 +224,10 @@ foreach side {p n} flip {1 -1} {
             set lower [expr {$k == 1 ? "cp" : "dp[expr {$k - 1}]"}]
             set upper [expr {$k == $levels ? "vout" : "dp$k"}]
             set first [pair MNP$k $switch_n $u $w $lower $lower]
-            set first_straps [list $u $w $lower]
+            set first_straps [list $u $lower $w]
             if {$isolated_n && $well_tie ni {lower upper}} {lappend first_straps $well_tie}
             set second [pair MPP$k $switch_p $u $w $upper [p_body $upper]]
-            set second_straps [list $u $w $upper]
+            set second_straps [list $u $upper $w]
             if {$k == 1} {
                 lappend second [list MBYPP $bypass_p [dict get $bypass_p fingers] $upper range_hi_b vout vout]
                 lappend second_straps vout range_hi_b
@@ -236,9 +237,9 @@ foreach side {p n} flip {1 -1} {
             set upper [expr {$k == 1 ? "cn" : "dn[expr {$k - 1}]"}]
             set lower [expr {$k == $levels ? "vss" : "dn$k"}]
             set first [pair MPN$k $switch_p $u $w $upper [p_body $upper]]
-            set first_straps [list $u $w $upper]
+            set first_straps [list $u $upper $w]
             set second [pair MNN$k $switch_n $u $w $lower vss]
-            set second_straps [list $u $w $lower]
+            set second_straps [list $u $lower $w]
             if {$k == 1} {
                 lappend second [list MBYPN $bypass_n [dict get $bypass_n fingers] $lower range_hi vss vss] \
                     [list MINVN $inverter_n [dict get $inverter_n fingers] range_hi_b range_hi vss vss] \
@@ -349,11 +350,11 @@ if {$isolated_n} {
             lassign [dict get $neighbour cells] first second
             set gap [expr {([lindex $first end-1] + [lindex $second end-1]) / 2.0}]
             if {$gap > $x1 + 0.6 && $gap < $x2 - 0.6} {set tx $gap}
-            set net [lindex [dict keys $straps] 2]
+            set net [lindex [dict keys $straps] 1]
         } else {
             set straps [dict get $r straps]
             set ty [expr {$y - $reach_y}]
-            set net [expr {$well_tie eq "lower" ? [lindex [dict keys $straps] 2] : $well_tie}]
+            set net [expr {$well_tie eq "lower" ? [lindex [dict keys $straps] 1] : $well_tie}]
             lassign [dict get $straps $net] low high
             rect m4 [expr {$tx - 0.3}] $low [dict get $r left] $high
         }
