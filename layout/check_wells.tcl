@@ -9,14 +9,24 @@ extract no capacitance
 extract no coupling
 extract no resistance
 extract all
-set floating 0
+
+# A deep n-well node that no device touches is a floating well.
+set wells {}
+set devices {}
 set ext [open wells.ext]
 while {[gets $ext line] >= 0} {
-    if {[lindex $line 0] eq "node" && [lindex $line 6] eq "dnw"} {
-        puts "deep n-well left unconnected: [lindex $line 1]"
-        incr floating
+    switch -- [lindex $line 0] {
+        node {if {[lindex $line 6] eq "dnw"} {lappend wells [lindex $line 1]}}
+        device {append devices $line "\n"}
     }
 }
 close $ext
+set floating 0
+foreach well $wells {
+    if {[string first "\"$well\"" $devices] < 0} {
+        puts "deep n-well left unconnected: $well"
+        incr floating
+    }
+}
 puts [expr {$floating ? "FAIL" : "PASS"}]
 quit -noprompt
