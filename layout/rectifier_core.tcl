@@ -10,6 +10,7 @@ set inverter_n {model sg13_lv_nmos finger 0.5 l 1 fingers 1}
 
 # BODIES
 set body_p gate                                 ;# source or gate
+set pmos_lines 2                                ;# PMOS pairs on one line (A B B A) or two
 set isolated_n 1                                ;# LCPp NMOS in isolated p-wells on their lower rail
 set well_tie vout                               ;# deep n-well of those p-wells: lower, upper or a net
 
@@ -115,6 +116,14 @@ proc row {tag cells straps cursor flip {isolated 0}} {
     return [expr {$y + $flip * ($half + $row_gap)}]
 }
 
+# A PMOS pair is drawn on two lines, A B over B A, when pmos_lines is 2. Extra cells go on the second line.
+proc lines {tag cells straps cursor flip} {
+    global pmos_lines
+    if {$pmos_lines < 2} {return [row $tag $cells $straps $cursor $flip]}
+    set cursor [row ${tag}_a [lrange $cells 0 1] $straps $cursor $flip]
+    return [row ${tag}_b [lrange $cells 2 end] $straps $cursor $flip]
+}
+
 # Moves the last rows, cells and straps together, to centre them on their pump capacitors.
 proc shift_rows {count shift} {
     global rows
@@ -211,7 +220,7 @@ set cap_pitch [expr {$unit + 1.2}]
 set cap_width [expr {[dict get $pump nx] * $cap_pitch}]
 set cap_height [expr {[dict get $pump ny] * $cap_pitch}]
 
-set top [row ccr_p [pair MPC $switch_p rfp rfn cp [p_body cp]] {rfp cp rfn} 0 1]
+set top [lines ccr_p [pair MPC $switch_p rfp rfn cp [p_body cp]] {rfp cp rfn} 0 1]
 set bottom [row ccr_n [pair MNC $switch_n rfp rfn cn vss] {rfp cn rfn} 0 -1]
 
 set bands {}
@@ -249,12 +258,18 @@ foreach side {p n} flip {1 -1} {
             set isolated 0
         }
         set start [expr {$cursor + $flip * $band_gap / 2.0}]
-        set cursor [row ${side}${k}_first $first $first_straps $start $flip [expr {$side eq "p" && $isolated}]]
-        set cursor [row ${side}${k}_second $second $second_straps $cursor $flip]
+        set before [llength $rows]
+        if {$side eq "p"} {
+            set cursor [row ${side}${k}_first $first $first_straps $start $flip $isolated]
+            set cursor [lines ${side}${k}_second $second $second_straps $cursor $flip]
+        } else {
+            set cursor [lines ${side}${k}_first $first $first_straps $start $flip]
+            set cursor [row ${side}${k}_second $second $second_straps $cursor $flip]
+        }
         set height [expr {abs($cursor - $start)}]
         if {$height < $cap_height} {
             set shift [expr {$flip * ($cap_height - $height) / 2.0}]
-            shift_rows 2 $shift
+            shift_rows [expr {[llength $rows] - $before}] $shift
             set cursor [expr {$start + $flip * $cap_height}]
         }
         lappend bands [dict create u $u w $w centre [expr {$start + $flip * max($height, $cap_height) / 2.0}]]
