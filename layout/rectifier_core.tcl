@@ -1,8 +1,8 @@
 # SIZES
 set levels 2                                    ;# levels in each ladder
 set switch_n {model sg13_lv_nmos finger 7.5 l 0.5 fingers 20}    ;# 150 um; an even count for A B B A
-set switch_p {model sg13_lv_pmos finger 10 l 0.25 fingers 120}
-set pump {unit 28.34 nx 6 ny 6}                ;# 28,900 um2 a pump; the generator stops at 30 um
+set switch_p {model sg13_lv_pmos finger 10 l 0.25 fingers 180}
+set pump {unit 29.74 nx 7 ny 7}                ;# 43,350 um2 a pump; the generator stops at 30 um
 set bypass_p {model sg13_lv_pmos finger 5 l 0.5 fingers 4}
 set bypass_n {model sg13_lv_nmos finger 5 l 2 fingers 2}
 set inverter_p {model sg13_lv_pmos finger 1 l 1 fingers 1}
