@@ -117,11 +117,13 @@ proc row {tag cells straps cursor flip {isolated 0}} {
 }
 
 # A PMOS pair is drawn on two lines, A B over B A, when pmos_lines is 2. Extra cells go on the second line.
+# The second line takes its pump-node straps in the opposite order, so u and w get equal wiring.
 proc lines {tag cells straps cursor flip} {
     global pmos_lines
     if {$pmos_lines < 2} {return [row $tag $cells $straps $cursor $flip]}
     set cursor [row ${tag}_a [lrange $cells 0 1] $straps $cursor $flip]
-    return [row ${tag}_b [lrange $cells 2 end] $straps $cursor $flip]
+    set swapped [concat [lreverse [lrange $straps 0 2]] [lrange $straps 3 end]]
+    return [row ${tag}_b [lrange $cells 2 end] $swapped $cursor $flip]
 }
 
 # Moves the last rows, cells and straps together, to centre them on their pump capacitors.
@@ -278,6 +280,7 @@ foreach side {p n} flip {1 -1} {
 }
 
 # BUS POSITIONS
+# The pump-node buses sit next to the switches, so the u and w straps are equally long and cross nothing.
 set left 0
 set right 0
 foreach r $rows {
@@ -286,13 +289,13 @@ foreach r $rows {
 }
 set x_u [expr {$left - $bus_pitch}]
 set x_link [expr {$x_u - $bus_pitch}]
-set x_vout [expr {$right + $bus_pitch}]
+set x_w [expr {$right + $bus_pitch}]
+set x_vout [expr {$x_w + $bus_pitch}]
 set x_vss [expr {$x_vout + $bus_pitch}]
 set x_rhb [expr {$x_vss + $bus_pitch}]
-set x_w [expr {$x_rhb + $bus_pitch}]
 set cap_right [expr {round(($x_link - $cap_gap) * 100) / 100.0}]
 set cap_left [expr {$cap_right - $cap_width}]
-set cap_w_left [expr {round(($x_w + $cap_gap) * 100) / 100.0}]
+set cap_w_left [expr {round(($x_rhb + $cap_gap) * 100) / 100.0}]
 set x_rfp [expr {$cap_right - 3.0}]
 set x_rfn [expr {$cap_w_left + 3.0}]
 
