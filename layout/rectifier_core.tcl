@@ -36,8 +36,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc centre {x y half_width half_height} {list [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]}
-
 # DEVICE PLACEMENT
 # Every cell is generated at the origin, measured and moved, so only its centre matters.
 # Magic drops a second copy of a cell placed exactly on the first, so rows park their cells apart.
@@ -386,7 +384,6 @@ if {$isolated_n} {
 }
 
 # PUMP CAPACITORS
-# Unit corners are kept on a 10 nm grid, so the TopMetal1 sheet meets every unit plate without a sliver.
 # A top plate comes down onto its node's strap nearest the CCR, where no other strap crosses the bus.
 proc landing {net} {
     global rows
@@ -399,8 +396,8 @@ proc landing {net} {
 }
 
 # Unit cells abut on their Metal5 plates. Narrow Metal5 spines join the blocks of one side, because
-# plain Metal5 wider than 30 um needs slits.
-set cap_cell ""
+# plain Metal5 wider than 30 um needs slits. Unit corners stay on a 10 nm grid, so the TopMetal1 sheet
+# meets every unit plate without a sliver.
 set count 0
 foreach band $bands {
     foreach net [list [dict get $band u] [dict get $band w]] x0 [list $cap_left $cap_w_left] {
