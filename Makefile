@@ -56,8 +56,9 @@ build/layout/rectifier_core.gds: layout/rectifier_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@
 
-# LVS copy of the schematic: the drawn core carries its own wiring, so the estimated wire loads go. signoff
-# knows no isolbox device, so those go too, and the LCPp NMOS bodies on their lower rails prove the wells.
+# The LVS copy of the schematic drops the estimated wire loads, since the drawn core carries its own wiring.
+# signoff knows no isolbox device, so those lines go too. The LCPp NMOS bodies on their lower rails still
+# prove the isolated wells.
 build/layout/rectifier_core.spice: build/xschem/rectifier_core.spice
 	@mkdir -p $(@D)
 	grep -v -i -E ' (cparasitic|isolbox) ' $< > $@
