@@ -9,7 +9,7 @@ CROSSINGS := sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematic check-generated startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
+.PHONY: all setup netlist schematic check-generated layout layout-image check-wells startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -48,6 +48,31 @@ check-generated: setup
 	cmp xschem/rectifier_core.sch build/generated/rectifier_core.sch
 	cmp xschem/rectifier_core.sym build/generated/rectifier_core.sym
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/rectifier_core.gds build/layout/rectifier_core.spice
+
+build/layout/rectifier_core.gds: layout/rectifier_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# The LVS copy of the schematic drops the estimated wire loads, since the drawn core carries its own wiring.
+# signoff knows no isolbox device, so those lines go too. The LCPp NMOS bodies on their lower rails still
+# prove the isolated wells.
+build/layout/rectifier_core.spice: build/xschem/rectifier_core.spice
+	@mkdir -p $(@D)
+	grep -v -i -E ' (cparasitic|isolbox) ' $< > $@
+
+# LVS sees no device on the deep n-wells, so their ties are checked apart: none may float.
+check-wells: build/layout/rectifier_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_wells.tcl > build/layout/wells.log 2>&1 || true
+	@grep -E '^(deep n-well|PASS|FAIL)' build/layout/wells.log; grep -q '^PASS' build/layout/wells.log
+
+layout-image: build/layout/rectifier_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/rectifier_core_layout.png -rd width=600 -r layout/render.py
+
 # BENCHES WHILE DESIGNING
 startup: netlist
 	$(SIGNOFF) sim $(CONFIG) startup --corner $(CORNER)
@@ -80,7 +105,7 @@ pending:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: check-generated netlist unit pending
+test: check-generated netlist layout check-wells unit pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; done
 
