@@ -99,12 +99,15 @@ class Cycles:
 
 # DEAD-RAIL START
 
-def start_amplitude(cycles):
-    started = np.nonzero(cycles.rail >= START_RAIL_V)[0]
-    if len(started) == 0:
+def start_amplitude(time, vout, cycles, stop):
+    """Amplitude at the rail's first rise through START_RAIL_V, where the bench paused at stop."""
+    rises = wave.crossings(time, vout, START_RAIL_V)
+    rises = rises[rises <= stop + 1e-12]
+    if len(rises) == 0:
         raise MeasureError(f"the bench marked a start, but the rail never reached "
                            f"{START_RAIL_V} V before it")
-    index = max(started[0], WINDOW_CYCLES - 1)
+    index = int(np.searchsorted(cycles.edges, rises[0], side="right")) - 1
+    index = min(max(index, WINDOW_CYCLES - 1), len(cycles.amplitude) - 1)
     return 1e3 * cycles.amplitude[index]
 
 
@@ -159,7 +162,7 @@ def measure(time, vin, vout, ishunt, iin, phases, carrier_hz, iload):
     signals = (time, vin, vout, ishunt, iin, period)
 
     start = Cycles(*signals, 0.0, phases["start_stop"])
-    result = {"start_mv": start_amplitude(start)}
+    result = {"start_mv": start_amplitude(time, vout, start, phases["start_stop"])}
 
     ramp = Cycles(*signals, phases["ramp_start"], phases["hold_stop"])
     index = onset(ramp)
