@@ -83,7 +83,7 @@ if v(vout)[length(time) - 1] > 0.5
     let now = time[length(time) - 1]
     let since = now - 2u
     let shunt = @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
-    meas tran shunt_mean avg shunt from=$&since to=$&now
+    meas tran shunt_mean avg shunt from=$&since to=$&now > /dev/null
     if shunt_mean < 50n
       let searching = 0
     end
@@ -107,8 +107,8 @@ if v(vout)[length(time) - 1] > 0.5
     let now = time[length(time) - 1]
     let since = now - 1u
     let shunt = @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
-    meas tran shunt_mean avg shunt from=$&since to=$&now
-    meas tran rail_mean avg v(vout) from=$&since to=$&now
+    meas tran shunt_mean avg shunt from=$&since to=$&now > /dev/null
+    meas tran rail_mean avg v(vout) from=$&since to=$&now > /dev/null
     if shunt_mean > 100n
       if rail_mean > 0.9
         if rail_mean < 1.1
