@@ -3,9 +3,12 @@
 .include $ROOT/benches/coil.inc
 .include $ROOT/benches/agc.inc
 
-* AMPLITUDE CONTROL AND FADE
-* The envelope is held from 55 us on. The fade takes the emf down to a tenth
-* in 2 us at 80 us, holds it for 20 us and brings it back in 2 us.
+* AMPLITUDE CONTROL, FADE AND DIP
+* The envelope is held from 55 us on. In the high range the fade takes the emf
+* down to a tenth in 2 us at 80 us, holds it for 20 us and brings it back in
+* 2 us. In the low range a dip takes the emf down to a tenth for 5 us at 60 us,
+* so the rail sags to about 0.7 V and comes back at the slope of a low-range
+* start-up, and pgood is judged on that dip.
 vampset ampset 0 dc {amp_high}
 vagcon agcon 0 pwl(0 0 10n 1 55u 1 55.01u 0)
 venvfix envfix 0 dc 0
@@ -37,14 +40,15 @@ echo "amp_high_mv = $&amp_high_mv"
 wrdata fade.dat v(vout) v(pgood)
 destroy all
 
-* LOW RANGE AT AMP_LOW FROM 0 V
+* LOW RANGE AT AMP_LOW FROM 0 V, WITH THE DIP
 alter rstraphi = 1e12
 alter rstraplo = 1
 alter vampset = $&amp_low_c
-alter @vfade[pwl] = [ 0 1 1 1 ]
+alter @vfade[pwl] = [ 0 1 60u 1 61u 0.1 65u 0.1 66u 1 ]
 alter @vstep[pwl] = [ 0 1 1 1 ]
-tran 5n 60u 0 2n
+tran 5n 100u 0 2n
 write stress_low.raw
+wrdata fade_low.dat v(vout) v(pgood)
 let vin = v(rfp) - v(rfn)
 meas tran amp_low_end max vin from=59u to=60u
 let amp_low_mv = amp_low_end*1000

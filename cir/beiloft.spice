@@ -11,7 +11,7 @@ xref vout vss vref ibias_ota ibias_cmp ready_b reference
 xdiv vout vss fb sense divider
 
 * SHUNT REGULATOR
-xota vout vss fb vref ibias_ota gate ota
+xota vout vss fb vref ibias_ota ready_b gate ota
 xshunt vout vss gate ready_b shunt
 
 * POWER GOOD

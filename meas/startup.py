@@ -17,7 +17,7 @@ START_FRACTION = 0.95
 AMPLITUDE_DELAY = 2e-6
 AMPLITUDE_CYCLES = 10
 RECOVER_BAND = 0.01
-DEAD_RAIL = 0.5         # a rail settled below this never started
+RAIL_BAND = (0.90, 1.10)  # a rail that never enters this band never started
 DEAD_VREF = 0.25        # a vref settled below this never started
 NEVER = 999.0           # rise time printed for a signal that never started
 LOGIC_FLOOR = 0.3       # until the rail first reaches this, pgood and ready_b carry no logic level
@@ -40,10 +40,16 @@ def parse(argv):
     parser.add_argument("--carrier-hz", type=float)
     parser.add_argument("--fade", type=float, nargs=2, metavar=("T0", "T1"),
                         help="start and end of the carrier fade (s)")
+    parser.add_argument("--only", choices=("pgood", "recovery"),
+                        help="with --fade, print only the pgood edges or only the peak and recovery")
     return parser.parse_args(argv)
 
 
 # SETTLED VALUES
+
+class NotSettled(MeasureError):
+    pass
+
 
 def settled(time, values, label, period=None):
     """Mean over the last 5 us. With a period, the cycle-averaged value must hold within 1 mV
@@ -59,7 +65,7 @@ def settled(time, values, label, period=None):
         means = wave.cycle_mean(time, values, edges)
         drift = means.max() - means.min()
         if drift >= DRIFT_LIMIT:
-            raise MeasureError(f"{label} not settled: it moves {1e3 * drift:.3g} mV over the last "
+            raise NotSettled(f"{label} not settled: it moves {1e3 * drift:.3g} mV over the last "
                                f"{1e6 * DRIFT_WINDOW:g} us")
     return wave.window_mean(time, values, end - SETTLE_WINDOW, end)
 
@@ -92,22 +98,42 @@ def logic(signal, vout):
     return np.where(np.maximum.accumulate(vout) >= LOGIC_FLOOR, signal - 0.5 * vout, -1.0)
 
 
-def rise_or_never(time, values, final, dead, label):
+def rise_or_never(time, values, final, started, label):
     """Rise time to 95 % in us; a signal that never started rises to 95 % of almost
     nothing at once, so it gets the fixed failing time instead."""
-    if final < dead:
+    if not started:
         wave.note(f"startup.py: {label} settles at {final:.3g} V and never started")
         return NEVER
     return 1e6 * (rise_time(time, values, START_FRACTION * final, label) - time[0])
 
 
+def entered_band(values, band=RAIL_BAND):
+    return bool(np.any((values >= band[0]) & (values <= band[1])))
+
+
 def measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz):
     period = 1.0 / carrier_hz
     result = {}
-    result["vout_v"] = settled(time, vout, "rail", period)
+    # A rail that still moves has no settled value, so its rows get the failing
+    # value. The other figures are still printed, because a planted fault must
+    # show up as a failing row, not as a missing one.
+    try:
+        result["vout_v"] = settled(time, vout, "rail", period)
+        rail_settled = True
+    except NotSettled as error:
+        wave.note(f"startup.py: {error}")
+        result["vout_v"] = NEVER
+        rail_settled = False
     result["vref_v"] = settled(time, vref, "vref")
-    result["t95_us"] = rise_or_never(time, vout, result["vout_v"], DEAD_RAIL, "rail")
-    result["ref_t95_us"] = rise_or_never(time, vref, result["vref_v"], DEAD_VREF, "vref")
+    result["vpeak_v"] = float(vout.max())
+    # A rail hung at 0.51 V still reaches 95 % of its own settled value at once,
+    # so a rail counts as started only once it has been inside the band.
+    if rail_settled:
+        result["t95_us"] = rise_or_never(time, vout, result["vout_v"], entered_band(vout), "rail")
+    else:
+        result["t95_us"] = NEVER
+    result["ref_t95_us"] = rise_or_never(time, vref, result["vref_v"], result["vref_v"] >= DEAD_VREF,
+                                         "vref")
 
     # POWER-GOOD AND HOLD
     flag = logic(pgood, vout)
@@ -179,17 +205,21 @@ def main(argv=None):
     vout = data.column(args.vout)
     pgood = data.column(args.pgood)
 
+    if args.only and not args.fade:
+        raise MeasureError("--only needs --fade")
     if args.fade:
         result = measure_fade(time, vout, pgood, carrier_hz, *args.fade)
-        if result["pgood_fall_v"] is None:
-            wave.note("startup.py: pgood did not fall during or after the fade")
-        else:
-            wave.emit("pgood_fall_v", result["pgood_fall_v"])
-            if result["pgood_rise_v"] == 0.0:
-                wave.note("startup.py: pgood did not rise again after the fade")
-            wave.emit("pgood_rise_v", result["pgood_rise_v"])
-        wave.emit("vpeak_v", result["vpeak_v"])
-        wave.emit("recover_us", result["recover_us"])
+        if args.only != "recovery":
+            if result["pgood_fall_v"] is None:
+                wave.note("startup.py: pgood did not fall during or after the fade")
+            else:
+                wave.emit("pgood_fall_v", result["pgood_fall_v"])
+                if result["pgood_rise_v"] == 0.0:
+                    wave.note("startup.py: pgood did not rise again after the fade")
+                wave.emit("pgood_rise_v", result["pgood_rise_v"])
+        if args.only != "pgood":
+            wave.emit("vpeak_v", result["vpeak_v"])
+            wave.emit("recover_us", result["recover_us"])
         return 0
 
     vref = data.column(args.vref)
@@ -197,7 +227,7 @@ def main(argv=None):
     vin = data.column(args.vin) if args.vin else data.column(args.rfp) - data.column(args.rfn)
     result = measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz)
 
-    for name in ("t95_us", "ref_t95_us", "vout_v", "vref_v"):
+    for name in ("t95_us", "ref_t95_us", "vout_v", "vref_v", "vpeak_v"):
         wave.emit(name, result[name])
     if result["pgood_rail_v"] is None:
         wave.note("startup.py: pgood never rises")

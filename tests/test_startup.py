@@ -136,6 +136,43 @@ def test_dead_rail_gets_a_failing_rise_time(tmp_path, capsys):
     assert "never started" in err
 
 
+@pytest.mark.parametrize("level", [0.51, 0.89, 1.2])
+def test_rail_outside_the_band_gets_a_failing_rise_time(tmp_path, capsys, level):
+    # 1.2 V: a rail that jumps past the band between two samples and stays
+    # above it never entered it either.
+    rail = lambda time: level * (1 - np.exp(-time / TAU_RAIL))
+    path = write_startup(tmp_path / "run.txt", rail=rail, pgood_at=None)
+    if level > 1.1:
+        data = np.loadtxt(path, skiprows=1)
+        data[:, 1] = np.where(data[:, 0] < 1e-6, 0.0, level)
+        with open(path) as handle:
+            header = handle.readline()
+        np.savetxt(path, data, header=header.strip(), comments="")
+    code, figures, err = call([path], capsys)
+    assert code == 0, err
+    assert figures["t95_us"] == 999
+    assert figures["vout_v"] == pytest.approx(level, abs=2e-3)
+    assert "never started" in err
+
+
+def test_rail_just_inside_the_band_gets_its_rise_time(tmp_path, capsys):
+    rail = lambda time: 0.905 * (1 - np.exp(-time / TAU_RAIL))
+    path = write_startup(tmp_path / "run.txt", rail=rail, pgood_at=None)
+    code, figures, err = call([path], capsys)
+    assert code == 0, err
+    assert figures["t95_us"] == pytest.approx(1e6 * TAU_RAIL * math.log(20), abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.05), (0.05, 0.15)])
+def test_rail_peak_in_either_order(tmp_path, capsys, first, second):
+    rail = lambda time: np.where(time < 10e-6, rail_rise(time), 1.0)
+    bumps = [dip(15e-6, -first, 1e-6), dip(30e-6, -second, 1e-6)]
+    path = write_startup(tmp_path / "run.txt", rail=rail, dips=bumps)
+    code, figures, err = call([path], capsys)
+    assert code == 0, err
+    assert figures["vpeak_v"] == pytest.approx(1.15, abs=1e-3)
+
+
 def test_dead_reference_gets_a_failing_rise_time(tmp_path, capsys):
     path = write_startup(tmp_path / "run.txt")
     data = np.loadtxt(path, skiprows=1)
@@ -185,10 +222,13 @@ def test_carrier_ripple_is_not_drift(tmp_path, capsys):
     assert figures["t95_us"] > 1e6 * TAU_RAIL * math.log(20) + 0.2
 
 
-def test_unsettled_rail_fails(tmp_path, capsys):
+def test_unsettled_rail_gets_failing_values(tmp_path, capsys):
     path = write_startup(tmp_path / "run.txt", rail=lambda time: 1.0 - np.exp(-time / 12e-6))
     code, figures, err = call([path], capsys)
-    assert code != 0 and figures == {}
+    assert code == 0, err
+    assert figures["vout_v"] == 999 and figures["t95_us"] == 999
+    assert figures["ref_t95_us"] == pytest.approx(1e6 * TAU_REF * math.log(20), abs=0.05)
+    assert figures["pgood_rail_v"] == pytest.approx(1.0 - math.exp(-20 / 12), abs=3e-3)
     assert "not settled" in err
 
 
@@ -243,6 +283,19 @@ def test_fade_recovery(tmp_path, capsys, peak_first):
     assert figures["pgood_rise_v"] == pytest.approx(0.92, abs=3e-3)
     assert figures["vpeak_v"] == pytest.approx(1.15, abs=3e-3)
     assert figures["recover_us"] == pytest.approx(recover_time(), abs=0.15)
+
+
+def test_fade_figures_can_be_split(tmp_path, capsys):
+    path = write_fade(tmp_path / "fade.txt")
+    code, figures, err = call([path, "--fade", "30e-6", "40e-6", "--only", "pgood"], capsys)
+    assert code == 0, err
+    assert set(figures) == {"pgood_fall_v", "pgood_rise_v"}
+    assert figures["pgood_fall_v"] == pytest.approx(0.85, abs=3e-3)
+    code, figures, err = call([path, "--fade", "30e-6", "40e-6", "--only", "recovery"], capsys)
+    assert code == 0, err
+    assert set(figures) == {"vpeak_v", "recover_us"}
+    code, figures, err = call([path, "--only", "pgood"], capsys)
+    assert code != 0 and figures == {}
 
 
 def test_fade_without_pgood_return_prints_zero(tmp_path, capsys):
@@ -320,5 +373,5 @@ def test_script_runs_from_the_root(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines() if " = " in line]
-    assert names == ["t95_us", "ref_t95_us", "vout_v", "vref_v", "pgood_rail_v",
+    assert names == ["t95_us", "ref_t95_us", "vout_v", "vref_v", "vpeak_v", "pgood_rail_v",
                      "rail_min_after_ready_v", "amp_min_mv"]

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -60 60 -60 {}
-L 4 -60 60 60 60 {}
-L 4 -60 -60 -60 60 {}
-L 4 60 -60 60 60 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -60 -60 80 {}
+L 4 60 -60 60 80 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout sim_pinnumber=1}
 L 7 -80 -40 -60 -40 {}
 T {vdd} -55 -46 0 0 0.2 0.2 {}
@@ -26,8 +26,11 @@ T {inn} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=ibias dir=in sim_pinnumber=5}
 L 7 -80 40 -60 40 {}
 T {ibias} -55 34 0 0 0.2 0.2 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out sim_pinnumber=6}
+B 5 -82.5 57.5 -77.5 62.5 {name=hold dir=in sim_pinnumber=6}
+L 7 -80 60 -60 60 {}
+T {hold} -55 54 0 0 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out sim_pinnumber=7}
 L 7 80 -40 60 -40 {}
 T {out} 55 -46 0 1 0.2 0.2 {}
 T {@symname} -50 -85 0 0 0.25 0.25 {}
-T {@name} -50 65 0 0 0.2 0.2 {}
+T {@name} -50 85 0 0 0.2 0.2 {}

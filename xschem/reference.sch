@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 4020 300 0 1 {name=l152 sig_type=std_logic lab=vref}
 T {follower drives vref} 4095 288 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 420 0 0 {name=MPV
 l=8u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -500,7 +500,7 @@ C {devices/lab_pin.sym} 4020 450 0 1 {name=l153 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 3980 420 0 0 {name=l154 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 4020 390 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4020 420 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {follower bias} 4095 408 0 0 0.25 0.25 {}
+T {follower bias at four times the core unit, so vref follows a rail moving 0.05 V/us} 4095 408 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 560 0 0 {name=CFOLD
 model=cap_cmim
 w=6u

@@ -1,4 +1,4 @@
-* comparator alone: rail thresholds with a slow ramp up and down, hold and supply current
+* comparator alone: rail thresholds on slow and fast ramps, hold reset and supply current
 
 * RAIL
 vsup src 0 pwl(0 0.7 300u 1.05 340u 1.05 640u 0.7)
@@ -57,6 +57,32 @@ else
     echo "out_hold_v = $&hold_low_v"
     echo "iq_na = $&iq_na"
   end
+end
+
+* FAST RAMPS AND HOLD RESET
+* The rail rises and falls at 0.05 V/us. In between it rests at 0.89 V, inside
+* the hysteresis, while hold pulses: out must stay low after the pulse.
+alter @vsup[pwl] = [ 0 0.7 7u 1.05 20u 1.05 24u 0.89 38u 0.89 41u 1.05 50u 1.05 57u 0.7 60u 0.7 ]
+alter @vhold[pwl] = [ 0 0 30u 0 30.1u 1 32u 1 32.1u 0 ]
+tran 10n 60u
+let half = v(out) - 0.5*v(vdd)
+let trise = -1
+let tfall = -1
+let out_reset = -1
+meas tran trise when half=0 rise=1 > /dev/null
+meas tran tfall when half=0 fall=last > /dev/null
+meas tran out_reset avg v(out) from=34u to=38u > /dev/null
+if trise < 0 | tfall < 45u | out_reset < 0
+  echo "ERROR: a fast-ramp measurement of the comparator failed"
+else
+  let rise_fast_v = -1
+  let fall_fast_v = -1
+  meas tran rise_fast_v find v(vdd) at=trise > /dev/null
+  meas tran fall_fast_v find v(vdd) at=tfall > /dev/null
+  let out_reset_v = out_reset
+  echo "rise_fast_v = $&rise_fast_v"
+  echo "fall_fast_v = $&fall_fast_v"
+  echo "out_after_hold_v = $&out_reset_v"
 end
 .endc
 

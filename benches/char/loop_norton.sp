@@ -24,7 +24,7 @@ xcap vout 0 output_cap
 vdivider vout divider_top 0
 xdivider divider_top 0 fb sense divider
 vota vout ota_top 0
-xota ota_top 0 fb vref ibias drive ota
+xota ota_top 0 fb vref ibias 0 drive ota
 vprobe drive gate dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 vshunt vout shunt_top 0

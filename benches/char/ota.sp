@@ -10,7 +10,7 @@ vinn inn 0 0.5
 vinp inp 0 dc 0.5 ac 1
 
 * CELL
-xota vdd 0 inp inn ibias out ota
+xota vdd 0 inp inn ibias 0 out ota
 cgate out 0 1.1p
 
 .control
