@@ -7,7 +7,7 @@ CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematic check-generated startup efficiency onset test unit signoff pending clean
+.PHONY: all setup netlist startup efficiency onset test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -35,17 +35,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# GENERATED SCHEMATIC
-schematic: setup
-	$(PYTHON) xschem/gen_rectifier_core.py
-
-check-generated: setup
-	@mkdir -p build/generated
-	cp xschem/rectifier_core.sch xschem/rectifier_core.sym build/generated/
-	$(PYTHON) xschem/gen_rectifier_core.py
-	cmp xschem/rectifier_core.sch build/generated/rectifier_core.sch
-	cmp xschem/rectifier_core.sym build/generated/rectifier_core.sym
-
 # BENCHES WHILE DESIGNING
 startup: netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) startup --corner $(CORNER)
@@ -65,7 +54,7 @@ pending:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: check-generated netlist unit pending
+test: netlist unit pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; done
 

@@ -29,7 +29,7 @@ The reference is a weak-inversion beta multiplier with a MOS-only core and its o
 
 A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against vref and drives pgood.
 
-Leaf cells are xschem schematics in xschem/. The rectifier core's schematic is written by xschem/gen_rectifier_core.py from its level table, and `make check-generated` checks that the committed schematic matches. The top level, cir/beiloft.spice, wires the leaves by hand.
+Leaf cells are xschem schematics in xschem/, each drawn by hand. The top level, cir/beiloft.spice, wires the leaves by hand.
 
 ## Results
 
@@ -67,7 +67,7 @@ On a fresh machine of this kind, from a clone:
 | Command | What it does |
 |---|---|
 | `make onset` | builds the netlists and runs the onset bench at typical (`CORNER=ss_cold` for another corner); it prints amp_mv and pce_pct |
-| `make test` | everything that CI (`bash .ci/run`) runs: the generated-schematic check, the netlists, the unit tests, the pending list and `signoff run` on every configuration in signoff/ |
+| `make test` | everything that CI (`bash .ci/run`) runs: the netlists, the unit tests, the pending list and `signoff run` on every configuration in signoff/ |
 
 `make startup` runs the start-up bench alone. The Python measurement scripts in meas/ need numpy, which `make` installs into build/venv.
 
