@@ -184,8 +184,8 @@ N 50 600 80 600 {}
 N 80 600 260 600 {}
 N 260 600 290 600 {}
 N 290 600 1120 600 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -660 0 1 {name=MNP2A w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -660 0 0 {name=MNP2B w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -660 0 1 {name=MNP2A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -660 0 0 {name=MNP2B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 1 {name=MPP2A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -800 0 0 {name=MPP2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 -800 0 1 {name=l1 sig_type=std_logic lab=pw2}
@@ -194,8 +194,8 @@ C {sg13g2_pr/cap_cmim.sym} -150 -730 1 0 {name=CP2U model=cap_cmim w=85u l=85u m
 C {lab_wire.sym} 20 -730 0 0 {name=l3 sig_type=std_logic lab=pu2}
 C {sg13g2_pr/cap_cmim.sym} 520 -730 3 0 {name=CP2W model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
 C {lab_wire.sym} 440 -730 0 0 {name=l4 sig_type=std_logic lab=pw2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -360 0 1 {name=MNP1A w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MNP1B w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -360 0 1 {name=MNP1A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MNP1B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 1 {name=MPP1A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -500 0 0 {name=MPP1B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 -500 0 1 {name=l5 sig_type=std_logic lab=pw1}
@@ -204,16 +204,16 @@ C {sg13g2_pr/cap_cmim.sym} -150 -430 1 0 {name=CP1U model=cap_cmim w=85u l=85u m
 C {lab_wire.sym} 20 -430 0 0 {name=l7 sig_type=std_logic lab=pu1}
 C {sg13g2_pr/cap_cmim.sym} 520 -430 3 0 {name=CP1W model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
 C {lab_wire.sym} 440 -430 0 0 {name=l8 sig_type=std_logic lab=pw1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 1 {name=MNCA w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -60 0 0 {name=MNCB w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 1 {name=MNCA w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -60 0 0 {name=MNCB w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 1 {name=MPCA w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=MPCB w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 -60 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 290 -60 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 50 -200 0 1 {name=l11 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 290 -200 0 0 {name=l12 sig_type=std_logic lab=rfp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 1 {name=MNN1A w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MNN1B w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 1 {name=MNN1A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MNN1B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 1 {name=MPN1A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 100 0 0 {name=MPN1B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 240 0 1 {name=l13 sig_type=std_logic lab=vss}
@@ -224,8 +224,8 @@ C {sg13g2_pr/cap_cmim.sym} -150 170 1 0 {name=CN1U model=cap_cmim w=85u l=85u m=
 C {lab_wire.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=nu1}
 C {sg13g2_pr/cap_cmim.sym} 520 170 3 0 {name=CN1W model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
 C {lab_wire.sym} 440 170 0 0 {name=l18 sig_type=std_logic lab=nw1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 1 {name=MNN2A w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 540 0 0 {name=MNN2B w=150u l=0.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 1 {name=MNN2A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 540 0 0 {name=MNN2B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 1 {name=MPN2A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=MPN2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 400 0 1 {name=l19 sig_type=std_logic lab=nw2}
@@ -303,34 +303,34 @@ C {lab_pin.sym} 1900 -110 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 -140 0 0 {name=CW14 C=15f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 2000 -170 0 0 {name=l65 sig_type=std_logic lab=nw2}
 C {lab_pin.sym} 2000 -110 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 160 0 0 {name=CN1 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 160 0 0 {name=CN1 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1400 130 0 0 {name=l67 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 190 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 160 0 0 {name=CN2 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 160 0 0 {name=CN2 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1500 130 0 0 {name=l69 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1500 190 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 160 0 0 {name=CN3 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 160 0 0 {name=CN3 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1600 130 0 0 {name=l71 sig_type=std_logic lab=pu1}
 C {lab_pin.sym} 1600 190 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 160 0 0 {name=CN4 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1700 160 0 0 {name=CN4 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1700 130 0 0 {name=l73 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 1700 190 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 160 0 0 {name=CN5 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 160 0 0 {name=CN5 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1800 130 0 0 {name=l75 sig_type=std_logic lab=pu2}
 C {lab_pin.sym} 1800 190 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 320 0 0 {name=CN6 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 320 0 0 {name=CN6 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1400 290 0 0 {name=l77 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 1400 350 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 320 0 0 {name=CN7 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 320 0 0 {name=CN7 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1500 290 0 0 {name=l79 sig_type=std_logic lab=nu1}
 C {lab_pin.sym} 1500 350 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=CN8 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=CN8 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1600 290 0 0 {name=l81 sig_type=std_logic lab=nw1}
 C {lab_pin.sym} 1600 350 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 320 0 0 {name=CN9 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1700 320 0 0 {name=CN9 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1700 290 0 0 {name=l83 sig_type=std_logic lab=nu2}
 C {lab_pin.sym} 1700 350 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 320 0 0 {name=CN10 C=300f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 320 0 0 {name=CN10 C=230f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1800 290 0 0 {name=l85 sig_type=std_logic lab=nw2}
 C {lab_pin.sym} 1800 350 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {own p-well on dp1, no back bias} -285 -672 0 0 0.2 0.2 {}
@@ -375,4 +375,4 @@ T {shorts LCPn level 2 in the high range} 1170 420 0 0 0.2 0.2 {}
 T {L = 2 um leaks only pA at Vgs = 0 in the low range} 1170 440 0 0 0.2 0.2 {}
 T {Estimated wire loads, removed once the core is drawn} 1360 -400 0 0 0.3 0.3 {}
 T {PMOS n-well to substrate, estimated, as the kit has no device for this junction} 1360 60 0 0 0.3 0.3 {}
-T {300 fF for a 12 x 165 um well, from the deep n-well junction data of the isolbox model} 1360 90 0 0 0.2 0.2 {}
+T {230 fF for two wells of 709.5 um2 and 141.5 um, from the deep n-well junction data of the isolbox model} 1360 90 0 0 0.2 0.2 {}
