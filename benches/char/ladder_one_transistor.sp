@@ -116,7 +116,7 @@ xmp3 p3 n3 p2 p3 sg13_lv_pmos w=1200u l=0.25u ng=120
 xmp4 vout n2 p3 vout sg13_lv_pmos w=1200u l=0.25u ng=120
 .ends ladder_complementary
 
-.param ctune = {1/((2*3.14159265*carrier_hz)**2*coil_l) - 17.8p}
+.param ctune = {1/((2*3.14159265*carrier_hz)**2*coil_l) - 17.5p}
 .param rs = {2*3.14159265*carrier_hz*coil_l/coil_q}
 
 * BENCH 1: GATE BACK
