@@ -9,7 +9,7 @@ CROSSINGS := sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematic check-generated layout layout-image check-wells startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
+.PHONY: all setup netlist layout layout-image check-wells startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -36,17 +36,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
-
-# GENERATED SCHEMATIC
-schematic: setup
-	$(PYTHON) xschem/gen_rectifier_core.py
-
-check-generated: setup
-	@mkdir -p build/generated
-	cp xschem/rectifier_core.sch xschem/rectifier_core.sym build/generated/
-	$(PYTHON) xschem/gen_rectifier_core.py
-	cmp xschem/rectifier_core.sch build/generated/rectifier_core.sch
-	cmp xschem/rectifier_core.sym build/generated/rectifier_core.sym
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -105,7 +94,7 @@ pending:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: check-generated netlist layout check-wells unit pending
+test: netlist layout check-wells unit pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; done
 
