@@ -1,4 +1,4 @@
-* beiloft settled rail: high range at amp_high, full load, rail from 0 V
+* beiloft settled rail: high range at amp_high, full load
 .include $ROOT/cir/beiloft.spice
 .include $ROOT/benches/coil.inc
 .include $ROOT/benches/agc.inc
@@ -10,19 +10,22 @@ venvfix envfix 0 dc 0
 vfade fade 0 dc 1
 
 * DUT, HIGH-RANGE STRAP AND LOAD
+* The rail starts charged to 1.0 V, which saves the mismatch samples the
+* charge from 0 V. The high-range start from 0 V is run in the stress bench.
 xdut rfp rfn vout vout pgood 0 beiloft
 bload vout 0 i = {iload}*tanh(v(vout)/0.05)
+.ic v(vout)=1.0
 
 .control
 set num_threads=1
 option method=gear
 save v(vout) v(rfp) v(rfn) v(env)
-tran 2n 100u
+tran 2n 35u
 let vin = v(rfp) - v(rfn)
-meas tran amp_end max vin from=99u to=100u
-meas tran emf_end avg v(env) from=99u to=100u
-meas tran rail_early avg v(vout) from=85u to=90u
-meas tran rail_late avg v(vout) from=95u to=100u
+meas tran amp_end max vin from=34u to=35u
+meas tran emf_end avg v(env) from=34u to=35u
+meas tran rail_early avg v(vout) from=20u to=25u
+meas tran rail_late avg v(vout) from=30u to=35u
 let amp_mv = amp_end*1000
 let emf_mv = emf_end*1000
 let drift_mv = abs(rail_late - rail_early)*1000

@@ -27,10 +27,8 @@ N 290 -660 290 -600 {}
 N 80 -800 50 -800 {}
 N 260 -800 290 -800 {}
 N -300 -730 -180 -730 {}
-N -120 -730 20 -730 {}
 N 20 -730 80 -730 {}
 N 260 -730 440 -730 {}
-N 440 -730 490 -730 {}
 N 550 -730 700 -730 {}
 N 80 -330 80 -300 {}
 N 260 -330 260 -300 {}
@@ -55,10 +53,8 @@ N 290 -360 290 -300 {}
 N 80 -500 50 -500 {}
 N 260 -500 290 -500 {}
 N -300 -430 -180 -430 {}
-N -120 -430 20 -430 {}
 N 20 -430 80 -430 {}
 N 260 -430 440 -430 {}
-N 440 -430 490 -430 {}
 N 550 -430 700 -430 {}
 N 80 -30 80 0 {}
 N 260 -30 260 0 {}
@@ -103,10 +99,8 @@ N 260 240 290 240 {}
 N 80 100 50 100 {}
 N 260 100 290 100 {}
 N -300 170 -180 170 {}
-N -120 170 20 170 {}
 N 20 170 80 170 {}
 N 260 170 440 170 {}
-N 440 170 490 170 {}
 N 550 170 700 170 {}
 N 80 570 80 600 {}
 N 260 570 260 600 {}
@@ -131,10 +125,8 @@ N 290 540 290 600 {}
 N 80 400 50 400 {}
 N 260 400 290 400 {}
 N -300 470 -180 470 {}
-N -120 470 20 470 {}
 N 20 470 80 470 {}
 N 260 470 440 470 {}
-N 440 470 490 470 {}
 N 550 470 700 470 {}
 N -300 -730 -300 -430 {}
 N 700 -730 700 -430 {}
@@ -190,9 +182,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 1 {name=MPP2A w=1800u l=0.25u ng=180 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -800 0 0 {name=MPP2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 -800 0 1 {name=l1 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 290 -800 0 0 {name=l2 sig_type=std_logic lab=pu2}
-C {sg13g2_pr/cap_cmim.sym} -150 -730 1 0 {name=CP2U model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -730 1 0 {name=CP2U model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
 C {lab_wire.sym} 20 -730 0 0 {name=l3 sig_type=std_logic lab=pu2}
-C {sg13g2_pr/cap_cmim.sym} 520 -730 3 0 {name=CP2W model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -730 3 0 {name=CP2W model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
 C {lab_wire.sym} 440 -730 0 0 {name=l4 sig_type=std_logic lab=pw2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -360 0 1 {name=MNP1A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MNP1B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -200,9 +192,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 1 {name=MPP1A w=1800u l=0.25u ng=180 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -500 0 0 {name=MPP1B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 -500 0 1 {name=l5 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 290 -500 0 0 {name=l6 sig_type=std_logic lab=pu1}
-C {sg13g2_pr/cap_cmim.sym} -150 -430 1 0 {name=CP1U model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -430 1 0 {name=CP1U model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
 C {lab_wire.sym} 20 -430 0 0 {name=l7 sig_type=std_logic lab=pu1}
-C {sg13g2_pr/cap_cmim.sym} 520 -430 3 0 {name=CP1W model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -430 3 0 {name=CP1W model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
 C {lab_wire.sym} 440 -430 0 0 {name=l8 sig_type=std_logic lab=pw1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 1 {name=MNCA w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -60 0 0 {name=MNCB w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -220,9 +212,9 @@ C {lab_pin.sym} 50 240 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 290 240 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 50 100 0 1 {name=l15 sig_type=std_logic lab=nw1}
 C {lab_pin.sym} 290 100 0 0 {name=l16 sig_type=std_logic lab=nu1}
-C {sg13g2_pr/cap_cmim.sym} -150 170 1 0 {name=CN1U model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 170 1 0 {name=CN1U model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
 C {lab_wire.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=nu1}
-C {sg13g2_pr/cap_cmim.sym} 520 170 3 0 {name=CN1W model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 170 3 0 {name=CN1W model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
 C {lab_wire.sym} 440 170 0 0 {name=l18 sig_type=std_logic lab=nw1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 1 {name=MNN2A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 540 0 0 {name=MNN2B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -230,9 +222,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 1 {name=MPN2A w=1800u l=0.25u ng=180 m=
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=MPN2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 400 0 1 {name=l19 sig_type=std_logic lab=nw2}
 C {lab_pin.sym} 290 400 0 0 {name=l20 sig_type=std_logic lab=nu2}
-C {sg13g2_pr/cap_cmim.sym} -150 470 1 0 {name=CN2U model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 470 1 0 {name=CN2U model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
 C {lab_wire.sym} 20 470 0 0 {name=l21 sig_type=std_logic lab=nu2}
-C {sg13g2_pr/cap_cmim.sym} 520 470 3 0 {name=CN2W model=cap_cmim w=85u l=85u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 470 3 0 {name=CN2W model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
 C {lab_wire.sym} 440 470 0 0 {name=l22 sig_type=std_logic lab=nw2}
 C {lab_pin.sym} 700 -730 0 0 {name=l23 sig_type=std_logic lab=rfn}
 C {iopin.sym} -500 -900 0 1 {name=p4 lab=vout}
@@ -337,14 +329,14 @@ T {own p-well on dp1, no back bias} -285 -672 0 0 0.2 0.2 {}
 T {L = 0.5 um gives 90x the weak-inversion current of 0.13 um at ss, 0 C} 330 -672 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 -812 0 0 0.2 0.2 {}
 T {n-well on its gate for forward body bias while on} 330 -812 0 0 0.2 0.2 {}
-T {65 pF holds the pump swing against the PMOS gate load} -285 -718 0 0 0.2 0.2 {}
+T {32.6 pF, the most MIM that MIM.gR leaves for eight pumps} -285 -718 0 0 0.2 0.2 {}
 T {as CP2U} 400 -718 0 0 0.2 0.2 {}
 T {LCPp level 2} -620 -790 0 0 0.3 0.3 {}
 T {own p-well on cp, no back bias} -285 -372 0 0 0.2 0.2 {}
 T {L = 0.5 um gives 90x the weak-inversion current of 0.13 um at ss, 0 C} 330 -372 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 -512 0 0 0.2 0.2 {}
 T {1800 um sets the start near 320 mV at ss_cold} 330 -512 0 0 0.2 0.2 {}
-T {6 x 85 um units, bottom plate on rfp} -285 -418 0 0 0.2 0.2 {}
+T {25 units of 29.5 um, bottom plate on rfp} -285 -418 0 0 0.2 0.2 {}
 T {as CP1U, bottom plate on rfn} 400 -418 0 0 0.2 0.2 {}
 T {LCPp level 1} -620 -490 0 0 0.3 0.3 {}
 T {150/0.5 um as in every level} -285 -72 0 0 0.2 0.2 {}
@@ -356,14 +348,14 @@ T {150/0.5 um as in the CCR} -285 228 0 0 0.2 0.2 {}
 T {body on vss, back bias under 0.5 V} 330 228 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 88 0 0 0.2 0.2 {}
 T {n-well on its gate for forward body bias while on} 330 88 0 0 0.2 0.2 {}
-T {65 pF holds the pump swing against the PMOS gate load} -285 182 0 0 0.2 0.2 {}
+T {32.6 pF, the most MIM that MIM.gR leaves for eight pumps} -285 182 0 0 0.2 0.2 {}
 T {as CN1U} 400 182 0 0 0.2 0.2 {}
 T {LCPn level 1} -620 110 0 0 0.3 0.3 {}
 T {150/0.5 um as in the CCR} -285 528 0 0 0.2 0.2 {}
 T {L = 0.5 um gives 90x the weak-inversion current of 0.13 um at ss, 0 C} 330 528 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 388 0 0 0.2 0.2 {}
 T {1800 um sets the start near 320 mV at ss_cold} 330 388 0 0 0.2 0.2 {}
-T {6 x 85 um units, bottom plate on rfp} -285 482 0 0 0.2 0.2 {}
+T {25 units of 29.5 um, bottom plate on rfp} -285 482 0 0 0.2 0.2 {}
 T {as CN2U, bottom plate on rfn} 400 482 0 0 0.2 0.2 {}
 T {LCPn level 2} -620 410 0 0 0.3 0.3 {}
 T {isolated p-well of the level's NMOS pair} 830 -580 0 0 0.2 0.2 {}
@@ -376,3 +368,59 @@ T {L = 2 um leaks only pA at Vgs = 0 in the low range} 1170 440 0 0 0.2 0.2 {}
 T {Estimated wire loads, removed once the core is drawn} 1360 -400 0 0 0.3 0.3 {}
 T {PMOS n-well to substrate, estimated, as the kit has no device for this junction} 1360 60 0 0 0.3 0.3 {}
 T {230 fF for two wells of 709.5 um2 and 141.5 um, from the deep n-well junction data of the isolbox model} 1360 90 0 0 0.2 0.2 {}
+N -120 -730 -60 -730 {}
+N -60 -730 20 -730 {}
+N 440 -730 460 -730 {}
+N 460 -730 490 -730 {}
+N -60 -730 -60 -650 {}
+N 460 -730 460 -650 {}
+N -100 -680 -100 -620 {}
+N 500 -680 500 -620 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -650 0 1 {name=MCP2U w=600u l=10u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -650 0 0 {name=MCP2W w=600u l=10u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 -620 0 1 {name=l901 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 500 -620 0 0 {name=l902 sig_type=std_logic lab=rfn}
+T {MOS capacitor beside the MIM, 600/10 um, n-well on rfp} -285 -608 0 0 0.2 0.2 {}
+T {as MCP2U, n-well on rfn} 400 -608 0 0 0.2 0.2 {}
+N -120 -430 -60 -430 {}
+N -60 -430 20 -430 {}
+N 440 -430 460 -430 {}
+N 460 -430 490 -430 {}
+N -60 -430 -60 -350 {}
+N 460 -430 460 -350 {}
+N -100 -380 -100 -320 {}
+N 500 -380 500 -320 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -350 0 1 {name=MCP1U w=600u l=10u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -350 0 0 {name=MCP1W w=600u l=10u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 -320 0 1 {name=l903 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 500 -320 0 0 {name=l904 sig_type=std_logic lab=rfn}
+T {MOS capacitor beside the MIM, n-well on rfp} -285 -308 0 0 0.2 0.2 {}
+T {as MCP1U, n-well on rfn} 400 -308 0 0 0.2 0.2 {}
+N -120 170 -60 170 {}
+N -60 170 20 170 {}
+N 440 170 460 170 {}
+N 460 170 490 170 {}
+N -60 170 -60 250 {}
+N 460 170 460 250 {}
+N -100 220 -100 280 {}
+N 500 220 500 280 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 250 0 1 {name=MCN1U w=600u l=10u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 250 0 0 {name=MCN1W w=600u l=10u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 280 0 1 {name=l905 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 500 280 0 0 {name=l906 sig_type=std_logic lab=rfn}
+T {MOS capacitor beside the MIM, n-well on rfp} -285 292 0 0 0.2 0.2 {}
+T {as MCN1U, n-well on rfn} 400 292 0 0 0.2 0.2 {}
+N -120 470 -60 470 {}
+N -60 470 20 470 {}
+N 440 470 460 470 {}
+N 460 470 490 470 {}
+N -60 470 -60 550 {}
+N 460 470 460 550 {}
+N -100 520 -100 580 {}
+N 500 520 500 580 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 550 0 1 {name=MCN2U w=600u l=10u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 550 0 0 {name=MCN2W w=600u l=10u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 580 0 1 {name=l907 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 500 580 0 0 {name=l908 sig_type=std_logic lab=rfn}
+T {MOS capacitor beside the MIM, n-well on rfp} -285 592 0 0 0.2 0.2 {}
+T {as MCN2U, n-well on rfn} 400 592 0 0 0.2 0.2 {}
