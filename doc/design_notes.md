@@ -20,11 +20,35 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Cause:** a full step (0.2 to 0.3 V) of reverse gate bias lets each device conduct backwards through most of the cycle, more than it conducts forward near the peaks.
 - **Fix:** gates stay on their own level's antiphase node.
 
-## The low range latches at 0 V at ss_cold
+## The low range starved at ss_cold
 
-- **Seen:** at ss_cold the core alone, with a 100 pF rail capacitor and the saturating 5.6 uA load, stays at 0.03 to 0.04 V for 60 us with 400 mV at its input, while at tt it reaches 1.25 V and at ff_hot 1.7 V with the same emf (benches/char/core.sp with a fixed emf of 22.8 mV, exploration runs of the level sizes, not kept).
-- **Cause:** with the rail near 0 V every level is shorted, and the weak-inversion switches at Vgs = 0.35 V, 0 C and ss deliver less than the 5.6 uA that the load already draws at 0.1 V, so the rail never starts. The CCR and ladder switches at ss_cold carry about a tenth of their tt current at the same gate drive.
-- **Fix:** none yet. Wider switches cost input capacitance and pump droop, and 300/300 um with 15 pF pumps was the best of the sizes tried at tt. The ss_cold low-range rows stay in signoff/pending.
+- **Seen:** the first core carried 0.71 uA at 0 V and 0.18 uA at 1.05 V at ss_cold with 350 mV held, against the 5.6 uA of the onset point, so the rail neither started nor held (benches/char/core.sp, ss_cold, schematic).
+- **Cause:** at ss and 0 C the minimum-length lv NMOS carries 3 nA/um in weak inversion against 262 nA/um at L = 0.5 um, and the lv PMOS only 1 to 3 nA/um at any length. The PMOS peak detectors set the core's current.
+- **Fix:** two cross-coupled levels a ladder with NMOS 150/0.5 um, PMOS 1800/0.25 um whose n-wells sit on their own gates, and 65 pF pumps. The core alone at ss_cold carries 16.2 uA at 0 V and 11.6 uA at 1.05 V, and the block starts in 17.6 us with an onset of 340.3 mV (benches/char/core.sp and signoff sim of startup and onset, ss_cold, schematic).
+
+## Wide PMOS fingers lose their current
+
+- **Seen:** the two-level core with 1200 um PMOS in 20 um fingers carried 4.1 uA at 0 V and 3.7 uA at 1.05 V at ss_cold, and a 2400 um PMOS in 40 um fingers starved LCPp to 0.07 uA (benches/char/core.sp, exploration runs, not kept).
+- **Cause:** in the kit's model the lv PMOS loses weak-inversion current as its finger widens, 2.8 nA/um in fingers of 10 um or less, 0.64 in 20 um and 0.003 in 50 um (ss, 0 C, L = 0.25 um, |Vgs| = 0.3 V, |Vds| = 0.1 V). The lv NMOS goes the other way, from 157 nA/um in 5 um fingers to 1095 nA/um in 100 um fingers (L = 0.5 um).
+- **Fix:** every finger in the core is 10 um. The same 1200 um core then carries 10.4 uA at 1.05 V. The NMOS stay at 10 um too, because we have not checked the model against wider fingers.
+
+## PMOS wells on their sources
+
+- **Seen:** with each PMOS n-well on its source the core carried 3.96 uA at 1.05 V, against 10.4 uA with the n-wells on the gates (benches/char/core.sp, ss_cold, 43 pF pumps, 1200 um PMOS, exploration runs).
+- **Cause:** 0.3 V of forward body bias raises the lv PMOS current at ss and 0 C from 2.8 to 21 nA/um. With its n-well on its gate a PMOS gets that bias while it conducts and a reverse bias while it is off.
+- **Fix:** each PMOS has its own n-well on its own gate. The well-to-substrate junctions are estimated loads in the schematic, because the kit has no device for them. At 700 mV the source-to-well junction is forward biased by up to the amplitude every cycle, and the vertical PNP that this drives in silicon is not in the models.
+
+## The onset lags the start threshold on a ramp
+
+- **Seen:** with 43 pF pumps and 1200 um PMOS the onset at ss_cold was 349.3 mV, although the core alone carries the load near 0 V from about 320 mV (signoff sim of the onset bench, ss_cold, schematic).
+- **Cause:** the core's load line is nearly flat, so a dead rail only charges once the core carries the whole load, and the small surplus then needs about 50 us, 20 mV of the 0.41 mV/us ramp, to charge output_cap.
+- **Fix:** 1800 um PMOS and 65 pF pumps, which give 32 % more current at 330 mV. The onset at ss_cold is 340.3 mV on the old onset bench. These pumps broke the kit's MIM.gR area rule (next note).
+
+## The pumps broke the kit's MIM area rule
+
+- **Seen:** the drawn core with eight 65 pF pumps failed the kit's DRC rule MIM.gR, at most 174,800 um2 of MIM on a chip, with 346,711 um2 (signoff run of signoff/rectifier_core.toml, drc only). 43 pF pumps held 231,309 um2 and failed as well.
+- **Cause:** the pump size was chosen for start-up current at ss_cold alone. At about 1.5 fF/um2 the rule leaves at most 32.7 pF for each of eight pumps, and with 32.5 pF pumps of MIM alone the core took 42.7 us to start at ss_cold (benches/char/core.sp, scratch runs).
+- **Fix:** each pump is 25 MIM units of 29.5 um (32.6 pF, 174,048 um2 for eight) with a 600/10 um lv PMOS capacitor beside it, gate on the pump node and n-well on rfp or rfn. The core alone at ss_cold carries 12.7 uA at 0 V and 9.4 uA at 1.05 V and starts in 25.8 us, and its input capacitance at tt is 17.4 pF (benches/char/core.sp, schematic). The PMOS capacitor sits in accumulation on the LCPp pumps and in depletion or weak inversion on the LCPn pumps, so it adds less there.
 
 ## Start-up at 350 mV is slow even at tt
 
