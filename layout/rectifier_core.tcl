@@ -2,7 +2,8 @@
 set levels 2                                    ;# levels in each ladder
 set switch_n {model sg13_lv_nmos finger 7.5 l 0.5 fingers 20}    ;# 150 um; an even count for A B B A
 set switch_p {model sg13_lv_pmos finger 10 l 0.25 fingers 180}
-set pump {unit 29.74 nx 7 ny 7}                ;# 43,350 um2 a pump; the generator stops at 30 um
+set pump {unit 29.5 nx 5 ny 5}                 ;# 21,756 um2 a pump, 174,050 um2 for all eight
+set pump_mos {model sg13_lv_pmos finger 10 l 10 fingers 60 cells 10}    ;# MOS capacitor beside each pump
 set bypass_p {model sg13_lv_pmos finger 5 l 0.5 fingers 4}
 set bypass_n {model sg13_lv_nmos finger 5 l 2 fingers 2}
 set inverter_p {model sg13_lv_pmos finger 1 l 1 fingers 1}
@@ -26,6 +27,7 @@ set bus_pitch 3.0
 set cap_gap 6.0                                 ;# caps to the nearest bus
 set band_gap 4.0
 set spine 6.0                                   ;# Metal5 strips joining the pump plates of one side
+set mos_gap 8.0                                 ;# MOS capacitor column to its pump
 
 set out build/layout/rectifier_core.gds
 
@@ -220,6 +222,16 @@ set cap_pitch [expr {$unit + 1.2}]
 set cap_width [expr {[dict get $pump nx] * $cap_pitch}]
 set cap_height [expr {[dict get $pump ny] * $cap_pitch}]
 
+# One MOS capacitor cell is generated and measured first, because its height sets the band height.
+set mos_fingers [expr {[dict get $pump_mos fingers] / [dict get $pump_mos cells]}]
+lassign [place probe [dict get $pump_mos model] [mos_parameters $pump_mos $mos_fingers] -3000 -3000 1] mos_half_x mos_half_y
+select cell probe
+delete
+select clear
+set mos_pitch [expr {2 * $mos_half_y + $zone_gap + 2 * $strap + $strap_space + $row_gap}]
+set column_height [expr {[dict get $pump_mos cells] * $mos_pitch - $row_gap}]
+set block_height [expr {max($cap_height, $column_height)}]
+
 set top [lines ccr_p [pair MPC $switch_p rfp rfn cp [p_body cp]] {rfp cp rfn} 0 1]
 set bottom [row ccr_n [pair MNC $switch_n rfp rfn cn vss] {rfp cn rfn} 0 -1]
 
@@ -267,12 +279,12 @@ foreach side {p n} flip {1 -1} {
             set cursor [row ${side}${k}_second $second $second_straps $cursor $flip]
         }
         set height [expr {abs($cursor - $start)}]
-        if {$height < $cap_height} {
-            set shift [expr {$flip * ($cap_height - $height) / 2.0}]
+        if {$height < $block_height} {
+            set shift [expr {$flip * ($block_height - $height) / 2.0}]
             shift_rows [expr {[llength $rows] - $before}] $shift
-            set cursor [expr {$start + $flip * $cap_height}]
+            set cursor [expr {$start + $flip * $block_height}]
         }
-        lappend bands [dict create u $u w $w centre [expr {$start + $flip * max($height, $cap_height) / 2.0}]]
+        lappend bands [dict create u $u w $w flip $flip centre [expr {$start + $flip * max($height, $block_height) / 2.0}]]
         set cursor [expr {$cursor + $flip * $band_gap / 2.0}]
     }
 }
@@ -395,6 +407,61 @@ proc landing {net} {
     }
 }
 
+# MOS CAPACITORS
+# Each pump has a PMOS capacitor in a column of cells on the far side of its array, so the columns of
+# rfp and rfn mirror each other. A cell takes the gate strap next to it and the rail strap beyond that.
+# The rail strap rises to Metal5 at the array end and joins the array's bottom plates. The gate straps
+# rise to a TopMetal1 bar at the outer end, and TopMetal1 strips run over the column to the top plate.
+proc mos_column {net rail x0 y0 centre flip} {
+    global pump pump_mos mos_fingers mos_half_x mos_half_y mos_pitch column_height cap_width cap_pitch mos_gap
+    global zone_gap strap strap_space
+    set side [expr {$x0 < 0 ? -1 : 1}]
+    set edge [expr {$x0 < 0 ? $x0 : $x0 + $cap_width}]
+    set x [expr {$edge + $side * ($mos_gap + $mos_half_x)}]
+    set inner [expr {$x - $side * ($mos_half_x + 1.5)}]
+    set outer [expr {$x + $side * ($mos_half_x + 1.5)}]
+    set sheet [expr {$x0 < 0 ? $x0 + 2.0 : $x0 + $cap_width - 2.0}]
+    set plate [expr {$x0 < 0 ? $x0 + 4.0 : $x0 + $cap_width - 4.0}]
+    set tag [string toupper $net]
+    set gates {}
+    for {set k 0} {$k < [dict get $pump_mos cells]} {incr k} {
+        set base [expr {$centre - $flip * $column_height / 2.0 + $flip * $k * $mos_pitch}]
+        set gate_far [expr {$base + $flip * ($strap + $strap_space)}]
+        set gate_near [expr {$gate_far + $flip * $strap}]
+        set straps [dict create $rail [lsort -real [list $base [expr {$base + $flip * $strap}]]] \
+            $net [lsort -real [list $gate_far $gate_near]]]
+        set y [expr {$gate_near + $flip * ($zone_gap + $mos_half_y)}]
+        set name MC${tag}_[expr {$k + 1}]
+        lassign [place $name [dict get $pump_mos model] [mos_parameters $pump_mos $mos_fingers] $x $y $flip] half_x half_y
+        wire_cell [list $name $pump_mos $mos_fingers $rail $net $rail $rail $x $y] $flip $straps
+
+        lassign [dict get $straps $rail] low high
+        set middle [expr {($low + $high) / 2.0}]
+        rect m4 [expr {$inner - $side * 1.0}] $low $x $high
+        rect m4 [expr {$x - $half_x - 0.5}] $low [expr {$x + $half_x + 0.5}] $high
+        rect via4 [expr {$inner - 0.5}] [expr {$middle - 0.35}] [expr {$inner + 0.5}] [expr {$middle + 0.35}]
+        rect m5 [expr {$inner + $side * 1.2}] [expr {$middle - 1.2}] $plate [expr {$middle + 1.2}]
+
+        lassign [dict get $straps $net] low high
+        set middle [expr {($low + $high) / 2.0}]
+        rect m4 [expr {$x - $half_x - 0.5}] $low [expr {$x + $half_x + 0.5}] $high
+        rect m4 $x $low [expr {$outer + $side * 1.0}] $high
+        rect via4 [expr {$outer - 0.5}] [expr {$middle - 0.35}] [expr {$outer + 0.5}] [expr {$middle + 0.35}]
+        rect m5 [expr {$outer - 1.2}] [expr {$middle - 1.2}] [expr {$outer + 1.2}] [expr {$middle + 1.2}]
+        rect via5 [expr {$outer - 1.0}] [expr {$middle - 1.0}] [expr {$outer + 1.0}] [expr {$middle + 1.0}]
+        lappend gates $middle
+    }
+    rect m6 [expr {$outer - 1.6}] [expr {[tcl::mathfunc::min {*}$gates] - 1.6}] \
+        [expr {$outer + 1.6}] [expr {[tcl::mathfunc::max {*}$gates] + 1.6}]
+
+    # The strips to the top plate cross the array edge at the middle of a unit row, because TopMetal1
+    # beside a unit edge breaks MIM.e.
+    for {set j 0} {$j < [dict get $pump ny]} {incr j} {
+        set middle [expr {$y0 + ($j + 0.5) * $cap_pitch}]
+        rect m6 $outer [expr {$middle - 1.6}] $sheet [expr {$middle + 1.6}]
+    }
+}
+
 # Unit cells abut on their Metal5 plates. Narrow Metal5 spines join the blocks of one side, because
 # plain Metal5 wider than 30 um needs slits. Unit corners stay on a 10 nm grid, so the TopMetal1 sheet
 # meets every unit plate without a sliver.
@@ -419,6 +486,9 @@ foreach band $bands {
         rect m5 [expr {$bx - 1.2}] [expr {$by - 1.2}] [expr {$bx + 1.2}] [expr {$by + 1.2}]
         rect via5 [expr {$bx - 1.0}] [expr {$by - 1.0}] [expr {$bx + 1.0}] [expr {$by + 1.0}]
         rect via4 [expr {$bx - 0.5}] [expr {$by - 0.35}] [expr {$bx + 0.5}] [expr {$by + 0.35}]
+
+        set rail [expr {$x0 < 0 ? "rfp" : "rfn"}]
+        mos_column $net $rail $x0 $y0 [dict get $band centre] [dict get $band flip]
     }
 }
 
@@ -431,8 +501,8 @@ foreach r $rows {
     }
 }
 foreach band $bands {
-    set low [expr {min($low, [dict get $band centre] - $cap_height / 2.0)}]
-    set high [expr {max($high, [dict get $band centre] + $cap_height / 2.0)}]
+    set low [expr {min($low, [dict get $band centre] - $block_height / 2.0)}]
+    set high [expr {max($high, [dict get $band centre] + $block_height / 2.0)}]
 }
 foreach x0 [list $cap_left $cap_w_left] {
     foreach offset [list 0 [expr {($cap_width - $spine) / 2.0}] [expr {$cap_width - $spine}]] {
