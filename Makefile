@@ -9,7 +9,7 @@ CROSSINGS := sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist layout layout-image check-wells startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
+.PHONY: all setup netlist layout extract layout-image check-wells startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -59,14 +59,22 @@ check-wells: build/layout/rectifier_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_wells.tcl > build/layout/wells.log 2>&1 || true
 	@grep -E '^(deep n-well|PASS|FAIL)' build/layout/wells.log; grep -q '^PASS' build/layout/wells.log
 
+# Magic's extraction lists every finger and MIM unit apart. Merged, the core
+# simulates as fast as its schematic.
+extract: build/extracted/rectifier_core_merged.spice
+
+build/extracted/rectifier_core_merged.spice: build/layout/rectifier_core.gds build/layout/rectifier_core.spice layout/merge_fingers.py
+	$(SIGNOFF) extract -D core_extracted= signoff/rectifier_core.toml rectifier_core
+	python3 layout/merge_fingers.py build/extracted/rectifier_core.spice $@
+
 layout-image: build/layout/rectifier_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/rectifier_core_layout.png -rd width=600 -r layout/render.py
 
 # BENCHES WHILE DESIGNING
-startup: netlist
+startup: netlist extract
 	$(SIGNOFF) sim $(CONFIG) startup --corner $(CORNER)
 
-onset efficiency: netlist
+onset efficiency: netlist extract
 	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER)
 
 # RUNS OUTSIDE CI
@@ -94,7 +102,7 @@ pending:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist layout check-wells unit pending
+test: netlist layout check-wells extract unit pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; done
 

@@ -7,25 +7,26 @@
 * One transient run, paused and resumed. The amplitude program in v(ampset)
 * is rewritten at each pause, always continuous with its present value. The
 * search reads the shunt current and the rail as means over the last 2 us.
-* START: from a dead rail, up at start_rate until the rail passes 0.5 V.
-* BELOW: the amplitude is set 8 mV under that point and held 30 us. While the
-* shunt still carries 50 nA it goes 6 mV lower and is held another 20 us.
-* The rail time constant near the onset is 20 to 30 us, so the rail comes
-* close to its own level below regulation there.
+* START: from a dead rail, up at start_rate until the rail regulates.
+* BELOW: 6 mV lower every 20 us until the shunt carries under 50 nA. The
+* rail time constant near the onset is 20 to 30 us, so the rail comes close
+* to its own level below regulation there.
 * SLOW: up at slow_rate until the shunt carries 100 nA with the rail in the
-* band, checked every 2 us, then held for hold_time so the efficiency is taken
-* on a settled rail. Halving slow_rate moved amp_mv by less than 2 mV
+* band, checked every 2 us, then held until the rail settles, so the
+* efficiency is taken on a settled rail. Halving slow_rate moved amp_mv by less than 2 mV
 * (runs/onset_rate.md).
 .param start_from = 0.20
 .param start_to = 0.45
 .param start_rate = 2e3
 .param slow_rate = 100
-.param hold_time = 40u
+.param hold_time = 30u
+.param hold_limit = 150u
 .param run_limit = 1m
 .csparam start_from_c = {start_from}
 .csparam start_end_c = {10u + (start_to - start_from)/start_rate}
 .csparam slow_rate_c = {slow_rate}
 .csparam hold_time_c = {hold_time}
+.csparam hold_limit_c = {hold_limit}
 .csparam run_limit_c = {run_limit}
 
 vampset ampset 0 pwl(0 {start_from} 10u {start_from} {10u + (start_to - start_from)/start_rate} {start_to})
@@ -56,18 +57,18 @@ save v(vout) v(rfp) v(rfn) i(lcoil) v(ampset) v(flag) @n.xdut.xshunt.xmshunt.nsg
 echo "start_end $&start_end_c" > phases.txt
 
 * START FROM A DEAD RAIL
-stop when v(vout) > 0.5
+stop when v(flag) > 0.7
 stop when time > $&start_end_c
 tran 2n $&run_limit_c
 let now = time[length(time) - 1]
 let amp_start = v(ampset)[length(time) - 1]
-if v(vout)[length(time) - 1] > 0.5
+if v(flag)[length(time) - 1] > 0.7
   echo "start_stop $&now" >> phases.txt
 
 * BELOW THE ONSET
   let amp_now = amp_start
-  let amp_below = amp_start - 8m
-  let settle_time = 30u
+  let amp_below = amp_start - 6m
+  let settle_time = 20u
   let searching = 1
   while searching > 0
     if amp_below < start_from_c
@@ -89,10 +90,9 @@ if v(vout)[length(time) - 1] > 0.5
     end
     let amp_now = amp_below
     let amp_below = amp_below - 6m
-    let settle_time = 20u
   end
   let ramp_start = now
-  let slow_top = amp_start + 30m
+  let slow_top = amp_start + 10m
   let ramp_stop = ramp_start + (slow_top - amp_now)/slow_rate_c
   alter @vampset[pwl] = [ 0 $&amp_now $&ramp_start $&amp_now $&ramp_stop $&slow_top ]
   echo "ramp_start $&ramp_start" >> phases.txt
@@ -122,14 +122,34 @@ if v(vout)[length(time) - 1] > 0.5
   end
 
 * HELD AT THE ONSET
+* Held at least hold_time and then until the rail moves under 0.5 mV in
+* 10 us, read every 5 us, for at most hold_limit.
   let amp_now = v(ampset)[length(time) - 1]
+  let hold_start = now
   let hold_stop = now + hold_time_c
+  let hold_last = now + hold_limit_c
   echo "hold_start $&now" >> phases.txt
-  echo "hold_stop $&hold_stop" >> phases.txt
-  alter @vampset[pwl] = [ 0 $&amp_now $&hold_stop $&amp_now ]
-  delete all
-  stop when time > $&hold_stop
-  resume
+  alter @vampset[pwl] = [ 0 $&amp_now $&hold_last $&amp_now ]
+  let searching = 1
+  while searching > 0
+    delete all
+    stop when time > $&hold_stop
+    resume
+    let now = time[length(time) - 1]
+    let since = now - 2u
+    let before_end = now - 10u
+    let before = now - 12u
+    meas tran rail_now avg v(vout) from=$&since to=$&now > /dev/null
+    meas tran rail_before avg v(vout) from=$&before to=$&before_end > /dev/null
+    if abs(rail_now - rail_before) < 0.5m
+      let searching = 0
+    end
+    if now > hold_last - 5u
+      let searching = 0
+    end
+    let hold_stop = now + 5u
+  end
+  echo "hold_stop $&now" >> phases.txt
 end
 
 wrdata onset.dat v(vout) v(rfp) v(rfn) i(lcoil) v(ampset) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
