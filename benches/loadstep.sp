@@ -4,31 +4,33 @@
 .include $ROOT/benches/agc.inc
 
 * AMPLITUDE CONTROL
-* The emf envelope is held from 75 us on, so the steps see a fixed emf.
+* The emf envelope is held from 40 us on, so the steps see a fixed emf.
 vampset ampset 0 dc {amp_high}
-vagcon agcon 0 pwl(0 0 10n 1 75u 1 75.01u 0)
+vagcon agcon 0 pwl(0 0 10n 1 40u 1 40.01u 0)
 venvfix envfix 0 dc 0
 vfade fade 0 dc 1
 
 * DUT, HIGH-RANGE STRAP AND STEPPED LOAD
-* The load falls to 0 at 80 us and comes back at 95 us, with 100 ns edges.
+* The load falls to 0 at 45 us and comes back at 60 us, with 100 ns edges.
+* The rail starts charged to 1.0 V, as in the settle bench.
 xdut rfp rfn vout vout pgood 0 beiloft
-vstep step 0 pwl(0 1 80u 1 80.1u 0 95u 0 95.1u 1)
+vstep step 0 pwl(0 1 45u 1 45.1u 0 60u 0 60.1u 1)
 bload vout 0 i = {iload}*v(step)*tanh(v(vout)/0.05)
+.ic v(vout)=1.0
 
 .control
 set num_threads=1
 option method=gear
 save v(vout) v(rfp) v(rfn)
-tran 2n 110u
+tran 2n 75u
 let vin = v(rfp) - v(rfn)
-meas tran amp_end max vin from=79u to=80u
-meas tran settled avg v(vout) from=75u to=80u
-meas tran drift_early avg v(vout) from=65u to=70u
-meas tran ripple_hi max v(vout) from=75u to=80u
-meas tran ripple_lo min v(vout) from=75u to=80u
-meas tran rail_max max v(vout) from=80u to=110u
-meas tran rail_min min v(vout) from=80u to=110u
+meas tran amp_end max vin from=44u to=45u
+meas tran settled avg v(vout) from=40u to=45u
+meas tran drift_early avg v(vout) from=30u to=35u
+meas tran ripple_hi max v(vout) from=40u to=45u
+meas tran ripple_lo min v(vout) from=40u to=45u
+meas tran rail_max max v(vout) from=45u to=75u
+meas tran rail_min min v(vout) from=45u to=75u
 let amp_mv = amp_end*1000
 let ripple_mv = (ripple_hi - ripple_lo)*1000
 let dip_mv = (settled - rail_min)*1000

@@ -28,16 +28,16 @@ set num_threads=1
 option method=gear
 
 * EMF CALIBRATION
-tran 2n 80u
-meas tran emf_cal avg v(env) from=79u to=80u
+tran 2n 60u
+meas tran emf_cal avg v(env) from=59u to=60u
 alter @vagcon[pwl] = [ 0 0 1 0 ]
 alter venvfix = $&emf_cal
 set emf_s = "$&emf_cal"
 
 * START-UP RUN
-tran 2n 100u
+tran 2n 75u
 let vin = v(rfp) - v(rfn)
-meas tran amp_end max vin from=99u to=100u
+meas tran amp_end max vin from=74u to=75u
 let amp_mv = amp_end*1000
 let emf_mv = $emf_s*1000
 echo "amp_mv = $&amp_mv"
