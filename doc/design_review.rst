@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. A second review of the plan
-added four cases (S1 to S4). Each finding below names its failing case, the fix
+added four cases (S1 to S4), and a review of the first circuit nine more (V1 to
+V9). Each finding below names its failing case, the fix
 taken into the design, the run or test that covers it, and where it stands.
 Figures come from the schematic, in the sign-off configuration
 signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
@@ -136,3 +137,76 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - loop bench; tests/test_loopfit.py buried-response case. Fixed: steps of
        0.67 uA (tt light) to 23 uA (ff_hot heavy), residual 0 mV after the
        subtraction.
+   * - V1
+     - Low range, 350 mV, ss_cold: the first core carried 0.71 uA at 0 V and
+       0.18 uA at 1.05 V against 5.6 uA, so the rail neither started nor held;
+       at ss and 70 C the rail hung at 0.51 V.
+     - high
+     - Two levels a ladder, NMOS 150/0.5 um, PMOS 1800/0.25 um in 10 um
+       fingers with their n-wells on their gates, pumps of 32.6 pF of MIM with
+       a 600/10 um PMOS capacitor each (within MIM.gR).
+     - benches/char/core.sp (extracted core at ss_cold: 13.6 uA at 0 V, 10.0 uA
+       at 1.05 V); onset, startup, rail_low and loop at every corner
+       (README.md, sign-off run).
+   * - V2
+     - tt: the onset was read where an overshooting rail fell back into the
+       band, with the output capacitor lifting the efficiency from 27.4 to
+       33.2 %.
+     - high
+     - The onset bench starts the rail, steps down until the shunt lets go,
+       ramps up at 0.1 mV/us from a live rail and holds the amplitude at the
+       onset until the rail settles; start_mv is printed apart.
+     - tests/test_onset.py (overshooting rail, hold away from the onset,
+       unsettled hold, rail that never starts); make onset-rate for the
+       half-rate check (runs/onset_rate.md).
+   * - V3
+     - pgood rose at 0.878 V because hold gated only the comparator's output;
+       a 10 nA tail moved the falling edge to 0.58 V; ready_b re-armed only at
+       0.51 to 0.59 V.
+     - high
+     - hold resets the comparator's state and cuts its tail; a 120 nA
+       mirror-loaded first stage with switched-tail hysteresis; pgood judged
+       on a low-range dip with its rail slopes stated.
+     - startup and stress at every corner, rows pgood_assert, pgood_rise and
+       pgood_fall. The ready_b re-arm is not mended yet (signoff/pending).
+   * - V4
+     - ready_b released while vref headed for its overshoot, and a 15 nA OTA
+       tail slewed the shunt gate: the rail overshot to 1.13 to 1.18 V.
+     - medium
+     - The OTA's tail is cut while hold is high and an output floor from a
+       replica of the shunt keeps the gate under threshold; vref's follower
+       runs at four core units.
+     - startup prints the rail's peak (vpeak_v, tests/test_startup.py).
+   * - V5
+     - The LCPp NMOS bodies were on their levels with no isolated well device,
+       so the well junctions and the deep n-well tie were not simulated.
+     - medium
+     - An isolbox for each LCPp level in the schematic, NWell on vout; the
+       gate-tied PMOS wells carry estimated well capacitance.
+     - LVS of the drawn core (the LCPp NMOS bodies land on their lower
+       rails); make check-wells for the deep n-well ties, which LVS does not
+       see (signoff/pending, tool row).
+   * - V6
+     - The one-transistor stage had been tried in one reading only, without
+       a load line or gates from the complementary ladder.
+     - medium
+     - Four readings, each swept and run at tt and ss_cold with a load line.
+     - benches/char/one_transistor_*.sp; none reaches 5.6 uA at 1.05 V
+       (doc/design_notes.md, signoff/pending).
+   * - V7
+     - A rail hung at 0.509 V passed the 0.5 V dead-rail threshold of
+       meas/startup.py and printed t95 = 245.5 us.
+     - medium
+     - A rail that never enters 0.90 to 1.10 V prints 999.
+     - tests/test_startup.py.
+   * - V8
+     - CI took 68 minutes and about 7 core-hours on 8 cores.
+     - high
+     - Shorter runs where a row needs no start from 0 V, a faster bench-side
+       amplitude control, an onset search that ends on a settled hold.
+     - Run times in README.md.
+   * - V9
+     - No schematic had a wire, and the core's was written by a generator.
+     - low
+     - The generator is gone; the core, comparator and OTA are drawn by hand.
+     - Reading. reference.sch, shunt.sch and divider.sch are still label grids.

@@ -23,13 +23,17 @@ The rail is made inside the block, and every circuit in it runs from that rail. 
 
 ## Design
 
-A cross-coupled full-wave rectifier (CCR) sits between two ladders. LCPp is stacked above it and LCPn below it, and each has three levels. A level is a cross-coupled cell: two 15 pF cap_cmim pump capacitors from rfp and rfn, an NMOS pair that clamps the pumped nodes to the level below, and a PMOS pair that peak-detects them into the level above. Every switch has its gate on the antiphase node of its own level, so it turns on with the full amplitude of overdrive and off at zero. The LCPp NMOS sit in isolated p-wells tied to their level's lower rail, because on the substrate their back bias would starve them. In the high range, one PMOS switch shorts the two outer LCPp levels and one long-channel NMOS shorts the two outer LCPn levels, driven from range_hi through an inverter on vout.
+A cross-coupled full-wave rectifier (CCR) sits between two ladders. LCPp is stacked above it and LCPn below it, and each has two levels. A level is a cross-coupled cell: two pump capacitors from rfp and rfn, an NMOS pair that clamps the pumped nodes to the level below, and a PMOS pair that peak-detects them into the level above. Every switch has its gate on the antiphase node of its own level, so it turns on with the full amplitude of overdrive and off at zero.
 
-The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low and the comparator holds pgood low.
+The switches run in weak inversion, where the slow corner at 0 C sets their size. The NMOS are 150/0.5 um, because at ss and 0 C a minimum-length lv NMOS carries about 90 times less current. The PMOS are 1800/0.25 um in fingers of 10 um, since the kit's lv PMOS loses its weak-inversion current in wider fingers, and each sits in its own n-well tied to its own gate, which gives it forward body bias while it conducts. The LCPp NMOS sit in isolated p-wells (the kit's isolbox) tied to their level's lower rail, because on the substrate their back bias would starve them. Each pump is 32.6 pF of cap_cmim, the most that the kit's MIM area rule (MIM.gR, 174,800 um2 a chip) leaves for eight pumps, with a 600/10 um lv PMOS capacitor beside it. In the high range, one PMOS switch shorts the outer LCPp level and one long-channel NMOS shorts the outer LCPn level, driven from range_hi through an inverter on vout.
 
-A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against vref and drives pgood.
+The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low, the OTA's tail is cut, and the comparator's state is reset.
 
-Leaf cells are xschem schematics in xschem/, each drawn by hand. The top level, cir/beiloft.spice, wires the leaves by hand.
+A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against vref and drives pgood.
+
+Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spice, wires them by hand. The rectifier core is drawn by layout/rectifier_core.tcl, a Magic script that places the kit's device generators and draws every wire itself: the CCR pairs common-centroid, LCPp and LCPn mirror images about the CCR, each pump a 5 x 5 array of MIM units with its PMOS capacitor beside it. Every row runs the core extracted by Magic, with its parallel fingers merged by layout/merge_fingers.py into one device each so that it simulates as fast as the schematic.
+
+![Drawn rectifier core](doc/rectifier_core_layout.png)
 
 ## Results
 
