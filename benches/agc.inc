@@ -1,13 +1,16 @@
 * EMF WITH AMPLITUDE CONTROL
 * A bench-side loop sets the emf envelope so that the differential amplitude
 * settles at v(ampset), then holds the envelope once v(agcon) falls to 0. The
-* amplitude estimate is the RMS of v(rfp,rfn) times sqrt(2), filtered over
-* 0.5 us, and the loop settles in about 10 us. v(envfix)
-* adds a fixed envelope for runs with the loop off.
-bsquare square 0 v = (v(rfp) - v(rfn))**2
-rsquare square squaref 1k
-csquare squaref 0 0.5n
-bampest ampest 0 v = sqrt(2*max(v(squaref), 0))
+* amplitude estimate is a peak detector on |v(rfp,rfn)| that decays over
+* 10 us, because the core clips the carrier and its RMS would set the peak
+* 4 % low in the high range. The loop settles in about 10 us. v(envfix) adds
+* a fixed envelope for runs with the loop off.
+babs rectified 0 v = abs(v(rfp) - v(rfn))
+bcharge 0 peak i = 20m*max(v(rectified) - v(peak), 0)
+cpeak peak 0 2p
+rpeak peak 0 5meg
+rsmooth peak ampest 10k
+csmooth ampest 0 20p
 cinteg integ 0 1n
 rinteg integ 0 1e12
 binteg 0 integ i = 1e-4*(v(ampset) - v(ampest))*v(agcon)
