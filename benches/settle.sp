@@ -20,12 +20,12 @@ bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 set num_threads=1
 option method=gear
 save v(vout) v(rfp) v(rfn) v(env)
-tran 2n 40u
+tran 2n 50u
 let vin = v(rfp) - v(rfn)
-meas tran amp_end max vin from=39u to=40u
-meas tran emf_end avg v(env) from=39u to=40u
-meas tran rail_early avg v(vout) from=25u to=30u
-meas tran rail_late avg v(vout) from=35u to=40u
+meas tran amp_end max vin from=49u to=50u
+meas tran emf_end avg v(env) from=49u to=50u
+meas tran rail_early avg v(vout) from=35u to=40u
+meas tran rail_late avg v(vout) from=45u to=50u
 let amp_mv = amp_end*1000
 let emf_mv = emf_end*1000
 let drift_mv = abs(rail_late - rail_early)*1000

@@ -64,16 +64,27 @@ doc/design_review.rst keeps the review of the plan and where each finding stands
 
 ## Tools and commands
 
-The project needs xschem, ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the project's sign-off command (`signoff help`). `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs xschem, ngspice, Magic, netgen and KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 On a fresh machine of this kind, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make onset` | builds the netlists and runs the onset bench at typical (`CORNER=ss_cold` for another corner); it prints amp_mv and pce_pct |
-| `make test` | everything that CI (`bash .ci/run`) runs: the netlists, the unit tests, the pending list and `signoff run` on every configuration in signoff/ |
+| `make onset` | builds the netlists, draws and extracts the core, and runs the onset bench at typical (`CORNER=ss_cold` for another corner); it prints start_mv, amp_mv and pce_pct |
+| `make test` | everything that CI (`bash .ci/run`) runs: the netlists, the layout and its well check, the extraction, the unit tests, the pending list and `signoff run` on every configuration in signoff/ |
 
-`make startup` runs the start-up bench alone. The Python measurement scripts in meas/ need numpy, which `make` installs into build/venv.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make startup` | the start-up bench alone |
+| `make layout`, `make extract` | the drawn core (build/layout/rectifier_core.gds) and its extraction with merged fingers |
+| `make layout-image` | doc/rectifier_core_layout.png from the GDS |
+| `make onset-rate` | the onset bench with the slow ramp at half rate, for the quasi-static check |
+| `make crossings` | startup and settle at sf and fs at 37 C, ss at 70 C, ff at 0 C and with passives opposite the transistors (benches/crossings.toml) |
+| `make envelopes` | a slow carrier rise and a long fade to zero in both ranges at tt and ss_cold (benches/envelope.sp) |
+
+The Python measurement scripts in meas/ need numpy, which `make` installs into build/venv.
 
 ## Run times
 
