@@ -183,3 +183,21 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** with the reference start-up device left out, the startup post exited with "rail not settled", so no row failed with a number.
 - **Cause:** meas/startup.py refused a rail that moved more than 1 mV in 10 us.
 - **Fix:** such a rail now prints 999 for vout_v and t95_us and the other figures as measured, so reference_startup fails with ref_t95_us = 999.
+
+## The shortened settle run ended before some samples settled
+
+- **Seen:** with the settle run cut to 40 us (rail charged to 1.0 V at the start, faster amplitude control), the rail at ff_hot and in 8 of the 30 mismatch samples moved 1.13 to 1.63 mV between the means 10 us apart, so no vout_v was printed and rail_high and rail_mismatch had no value (signoff run of signoff/beiloft.toml, extracted core).
+- **Cause:** after the carrier arrives the rail settles with a time constant of about 10 us in the high range, and at 40 us some runs are still above the 1 mV limit of a settled value.
+- **Fix:** the settle run is 50 us, with the settled value taken over 45 to 50 us.
+
+## The carrier's RMS set a low peak amplitude
+
+- **Seen:** with the resized core the high-range runs held 673 mV of peak amplitude against 700 mV asked, and the low range 343 mV against 350 mV (settle and startup benches, tt, extracted core).
+- **Cause:** the bench-side amplitude control regulated the RMS of v(rfp,rfn) times sqrt(2), and the core now clips the carrier enough that its peak sits 2 to 4 % under that.
+- **Fix:** the control regulates a peak detector on |v(rfp,rfn)| that decays over 10 us. The same runs then hold 700.2 and 350.8 mV.
+
+## The high range's carrier ripple broke the load step
+
+- **Seen:** load_step printed 55.4 mV at tt, of which 100 mV peak to peak was carrier ripple and 5.3 mV droop (loadstep bench, tt, extracted core).
+- **Cause:** the resized core delivers tens of microamps more in the high range, in two charge pulses a cycle, into 100 pF.
+- **Fix:** output_cap carries 200/10 um x 10 of sg13_hv NMOS gate capacitance beside its MIM, about 80 pF at 1.0 V in 0.02 mm2 and no MIM area. The ripple fell to 64 and 66 mV and load_step to 36.4 and 39.0 mV at tt and ff_hot.
