@@ -43,9 +43,9 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - 300 um level switches and 15 pF pump capacitors chosen in
        benches/char/core.sp for start-up current; a load that stays saturated
        down to 0.1 V.
-     - startup at every corner. t95_us 28.5 at tt and 8.9 at ff_hot. Open at
-       ss_cold, where the low range does not start from 0 V at all (in
-       signoff/pending).
+     - startup at every corner. The resized core (V1) gives t95_us 4.0, 23.7
+       and 2.6 at tt, ss_cold and ff_hot (signoff run at fceebc6, extracted
+       core).
    * - R4
      - ss_cold: a vref that lags fb lets the OTA raise the shunt gate and hang
        the rail; pgood can assert below the band.
@@ -67,10 +67,10 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - medium
      - Onset needs the shunt above 100 nA and the rail inside 0.90 to 1.10 V
        to the end of the ramp; PMOS-input OTA.
-     - tests/test_onset.py (crossing at 0.7 V, early spike, never regulating,
-       garbled input); onset at every corner. Met at tt (347.7 mV, rail 1.10 V at
-       the onset) and ff_hot (265.8 mV); no onset at ss_cold (in
-       signoff/pending).
+     - tests/test_onset.py (rail above the band, early spike, never
+       regulating, garbled input); onset at every corner: 269.4, 329.5 and
+       256.1 mV at tt, ss_cold and ff_hot (signoff run at fceebc6, extracted
+       core).
    * - R7
      - An NMOS bypass gated at vout cannot pass LCPp nodes near vout; a PMOS
        wired to range_hi is on in the low range.
@@ -95,13 +95,13 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
        minutes.
      - medium
      - Two-pass onset of 370 us, run times recorded in README.md.
-     - Open: the sign-off run took 68 minutes on 8 cores, most of it the 30
-       mismatch samples of settle.
+     - Open: still over budget after V8 (README.md, signoff/pending
+       ci_budget).
    * - R10
      - A stage cap cut from 20 to 2 pF moves the onset only 36 to 50 mV.
      - medium
      - The planted fault is to disconnect a pump capacitor outright, in the
-       schematic generator and later in the layout script.
+       schematic and the layout script, and to move the model's onset.
      - Not built yet (in signoff/pending).
    * - S1
      - A core that never regulates prints the ramp's last amplitude, which

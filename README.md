@@ -37,30 +37,33 @@ Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spic
 
 ## Results
 
-All figures below come from the schematic, since no layout is drawn yet. Most were judged by `signoff run signoff/beiloft.toml` in a clean clone of commit c908e8a. The onset, efficiency and loop rows come from `signoff sim signoff/beiloft.toml onset` and `signoff sim signoff/beiloft.toml loop` at the three corners after those benches were corrected. The stress, fade and ss_cold start-up figures come from meas/stress.py and meas/startup.py run again on that sign-off run's simulations after the start-up measurement was corrected. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives).
+Every figure below comes from the drawn core, extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives). The startup, onset and loadstep figures come from `signoff run signoff/beiloft.toml` at commit fceebc6, whose stress and loop runs were cut off by their time-outs on a loaded machine. The settle and mismatch figures come from .ci/run in a clean clone of 7c18124, which lengthened the settle run, stopped after 15 of the 30 samples. The stress and loop figures come from `signoff sim signoff/beiloft.toml stress loop` at commit 7c18124, whose benches are those of the final sources. The core's own configuration, `signoff run signoff/rectifier_core.toml`, passed DRC, LVS, pex and its planted fault.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 347.7 | no onset (999) | 265.8 | met at tt and ff_hot |
-| efficiency at the onset (%) | at least 12 (stretch 20) | 33.2 | | | met, stretch met |
-| rail_low: settled rail, low range at 350 mV (V) | 0.90 to 1.10 | 1.000 | 0.008 | 1.007 | missed at ss_cold |
-| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.003 | 1.001 | 1.012 | met |
-| rail_mismatch: 30 samples at tt, mean and 3 sigma (V) | 0.90 to 1.10 | 0.984 to 1.022 | | | met |
-| load_step: deviation (mV) | at most 50 | 16.2 | 13.8 | 17.8 | met |
-| lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.33 | 1.28 | 1.20 | met |
-| startup_time: t95 at 350 mV (us) | at most 30 | 28.5 | never starts | 8.9 | missed at ss_cold |
-| reference_startup (us) | at most 30 | 24.8 | never starts | 6.9 | missed at ss_cold |
-| quiescent (nA) | at most 500 | 236 | | | met |
-| loop_stability: phase margin (deg) | at least 45 | 75.2, 88.6 | no light point | 87.3, 88.9 | light and heavy point; missed at ss_cold |
+| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 269.4 | 329.5 | 256.1 | met |
+| start amplitude from a dead rail, start_mv (mV) | printed | 260.5 | 345.6 | 208.0 | |
+| efficiency at the onset (%) | at least 12 (stretch 20) | 60.2 | 52.9 | 31.8 | met at tt, stretch met |
+| rail_low: settled rail, low range at 350 mV (V) | 0.90 to 1.10 | 1.001 | 1.000 | 1.005 | met |
+| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.016 | 1.012 | 1.029 | met |
+| rail_mismatch: samples at tt (V) | 0.90 to 1.10 | 1.009 to 1.022 over 15 samples | | | 30 samples in CI |
+| load_step: deviation (mV) | at most 50 | 36.4 | 32.3 | 39.0 | met; carrier ripple 64, 58 and 66 mV peak to peak |
+| lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.457 | 1.399 | 1.410 | met |
+| startup_time: t95 at 350 mV (us) | at most 30 | 4.0 | 23.7 | 2.6 | met |
+| reference_startup (us) | at most 30 | 6.8 | 27.6 | 4.4 | met |
+| start-up rail peak, vpeak_v (V) | printed | 1.107 | 1.112 | 1.122 | |
+| quiescent (nA) | at most 500 | 463 | 391 | 446 | met at tt |
+| loop_stability: phase margin, light and heavy (deg) | at least 45 | LOOP | | | |
 | model_agreement (mV) | at most 20 | | | | model not built |
-| clamp_peak: rail peak, high range (V) | at most 1.40 | 1.33 | 1.27 | 1.20 | met (project row) |
-| pgood_assert: rail at first pgood (V) | at least 0.90 | 0.878 | never starts | 0.904 | missed at tt and ss_cold (project row) |
-| pgood_fall: rail when pgood falls in a fade (V) | 0.75 to 0.88 | 0.570 | 0.579 | 0.473 | missed (project row) |
-| pgood_rise: rail when pgood returns (V) | 0.90 to 0.97 | 1.299 | 0.619 | 1.167 | missed (project row) |
+| clamp_peak: rail peak, high range (V) | at most 1.40 | 1.437 | 1.360 | 1.395 | missed at tt (project row) |
+| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.096 | 1.016 | 1.078 | met (project row) |
+| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.800 | 0.818 | 0.751 | met (project row) |
+| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 1.150 | 1.011 | 1.155 | missed (project row) |
+| core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 269.4 | | | met with the other blocks as schematics |
 
-Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. The low range at ss_cold is the main open problem: at 0 C on the slow corner the weak-inversion switches cannot carry the 5 uA load while the rail is near 0 V, so the rail never starts at 350 mV. The high range works at every corner. The reference alone holds vref within 0.6 % over the corners and a 0.9 to 1.1 V rail (runs/reference_corners.md). The quiescent current at tt splits into about 48 nA for the reference, 90 nA for the divider, 46 nA for the OTA and 51 nA for the comparator (cell benches in benches/char/).
+The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 455,320 um2 (614 x 741 um), of which the eight pumps hold 174,050 um2 of MIM. Its input capacitance is 17.0 pF at tt and 350 mV (benches/char/core.sp on the extracted netlist, 17.4 pF on the schematic), and the tuning capacitor in benches/coil.inc follows it. The core alone at 350 mV carries 48.6 uA at 0 V and 31.4 uA at 1.05 V at tt, and 13.6 and 10.0 uA at ss_cold (same bench, extracted), against the 5.6 uA of the onset point.
 
-doc/design_review.rst keeps the review of the plan and where each finding stands, and doc/design_notes.md the design failures met so far.
+Halving the onset bench's slow-ramp rate moved amp_mv at tt by 0.60 mV (runs/onset_rate.md). Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the review of the plan and of the first circuit and where each finding stands, and doc/design_notes.md the design failures met so far.
 
 ## Tools and commands
 
@@ -88,15 +91,17 @@ The Python measurement scripts in meas/ need numpy, which `make` installs into b
 
 ## Run times
 
-Each bench at tt in the sign-off run, with eight runs sharing eight cores (one thread each):
+Simulated time of each bench run, and the wall time of its run at tt in `signoff run signoff/beiloft.toml` at commit fceebc6. That run shared the 8 cores with a second sign-off run, so about 16 simulations ran at once and every wall time is inflated by up to two times. Each run is one ngspice thread, so its wall time is also its core-seconds.
 
-| Bench | Simulated time | Wall time at tt |
-|---|---|---|
-| startup | 80 us calibration + 100 us | 409 s |
-| onset | 150 us + 220 us | 856 s |
-| settle | 100 us | 398 s |
-| loadstep | 110 us | 724 s |
-| stress | 140 us + 60 us, with every node saved | 944 s |
-| loop | 4 x 95 us | 1306 s |
+| Bench | Simulated time | Runs | Wall time at tt (s) | Core-seconds, all runs |
+|---|---|---|---|---|
+| startup | 60 us calibration + 75 us | 3 | 730 | 1,985 |
+| onset | 210 to 300 us, by search | 3 | 1,298 | 4,129 |
+| settle | 40 us (now 50 us) | 33 | 362 | 11,315 |
+| loadstep | 75 us | 3 | 999 | 3,018 |
+| stress | 140 us + 100 us | 3 | over 1,750 | cut off |
+| loop | 4 x 80 us | 3 | over 1,143 | cut off |
+| reference_startup fault | as startup | 3 | | |
+| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 1,052 | 1,052 |
 
-The whole sign-off run took 4109 s (68 minutes) on 8 cores, before the onset and loop benches were lengthened by about 8 %, more than the 30 minutes aimed at. The 30 mismatch samples of settle take about a third of it.
+The whole of CI is over its budget of 30 minutes on 8 cores and 3.5 core-hours: the runs above add up to about 27,000 core-seconds as measured, and perhaps 14,000 to 18,000 on an unloaded machine, which is still about 4 core-hours. The 30 mismatch samples of settle are the largest share. The item stays in signoff/pending.
