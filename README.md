@@ -53,7 +53,7 @@ Every figure below comes from the drawn core, extracted by Magic with its finger
 | reference_startup (us) | at most 30 | 6.8 | 27.6 | 4.4 | met |
 | start-up rail peak, vpeak_v (V) | printed | 1.107 | 1.112 | 1.122 | |
 | quiescent (nA) | at most 500 | 463 | 391 | 446 | met at tt |
-| loop_stability: phase margin, light and heavy (deg) | at least 45 | LOOP | | | |
+| loop_stability: phase margin, light and heavy (deg) | at least 45 | 74.1, 82.4 | 49.6, 82.3 | 82.5, 85.0 | met |
 | model_agreement (mV) | at most 20 | | | | model not built |
 | clamp_peak: rail peak, high range (V) | at most 1.40 | 1.437 | 1.360 | 1.395 | missed at tt (project row) |
 | pgood_assert: rail at first pgood (V) | at least 0.90 | 1.096 | 1.016 | 1.078 | met (project row) |
