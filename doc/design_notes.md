@@ -201,3 +201,15 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** load_step printed 55.4 mV at tt, of which 100 mV peak to peak was carrier ripple and 5.3 mV droop (loadstep bench, tt, extracted core).
 - **Cause:** the resized core delivers tens of microamps more in the high range, in two charge pulses a cycle, into 100 pF.
 - **Fix:** output_cap carries 200/10 um x 10 of sg13_hv NMOS gate capacitance beside its MIM, about 80 pF at 1.0 V in 0.02 mm2 and no MIM area. The ripple fell to 64 and 66 mV and load_step to 36.4 and 39.0 mV at tt and ff_hot.
+
+## The extracted core simulated forty times slower
+
+- **Seen:** the core extracted by Magic ran the core-alone bench at about 50 s per simulated microsecond against about 1.2 s for its schematic (benches/char/core.sp, tt).
+- **Cause:** Magic writes every finger and every MIM unit as its own instance, about 2,500 MOS and 200 MIM instances for the 60 of the schematic, and device evaluation sets the run time.
+- **Fix:** layout/merge_fingers.py merges fingers that share model, length and nets, and MIM units that share plates and size, and signoff simulates that netlist through its `extracted` key. It matches the schematic in LVS and keeps all of Magic's wiring capacitance, and the merged core runs as fast as the schematic (13.6 against 12.7 uA at 0 V at ss_cold, same bench).
+
+## Stress and loop runs cut off by their time-outs
+
+- **Seen:** in a sign-off run that shared the 8 cores with a second one, every stress and loop run was stopped at its 30-minute limit and gave no figure (signoff run of signoff/beiloft.toml at fceebc6).
+- **Cause:** with about 16 simulations on 8 cores each run took about twice its unloaded time, and these two benches are the longest.
+- **Fix:** the onset, stress and loop benches allow 45 minutes. Alone, the stress and loop runs finished in 18 and 25 minutes (signoff sim at 7c18124).
