@@ -102,9 +102,24 @@ pending:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, because the drawn core's own run is
+# one onset simulation and its layout checks, which would otherwise wait for
+# the whole of beiloft. It gets one core beside beiloft's.
+CORES ?= $(shell nproc)
+
 test: netlist layout check-wells extract unit pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/ci && rm -f build/ci/*.status build/ci/*.log
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    if [ $$name = beiloft ]; then cores=$(CORES); else cores=1; fi; \
+	    ( $(SIGNOFF) run -j $$cores $$config > build/ci/$$name.log 2>&1; \
+	      echo $$? > build/ci/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/ci/$$name.log; \
+	    [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

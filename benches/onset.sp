@@ -10,7 +10,9 @@
 * START: from a dead rail, up at start_rate until the rail regulates.
 * BELOW: 6 mV lower every 20 us until the shunt carries under 50 nA. The
 * rail time constant near the onset is 20 to 30 us, so the rail comes close
-* to its own level below regulation there.
+* to its own level below regulation there. While the shunt still carries over
+* 1 uA the rail is regulated and a step takes 5 us, and a fast step that
+* lands under 1 uA waits out the 20 us before the shunt is judged.
 * SLOW: up at slow_rate until the shunt carries 100 nA with the rail in the
 * band, checked every 2 us, then held until the rail settles, so the
 * efficiency is taken on a settled rail. Halving slow_rate moved amp_mv by less than 2 mV
@@ -85,8 +87,24 @@ if v(flag)[length(time) - 1] > 0.7
     let since = now - 2u
     let shunt = @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
     meas tran shunt_mean avg shunt from=$&since to=$&now > /dev/null
+    if settle_time < 20u
+      if shunt_mean < 1u
+        let settle_end = now + 15u
+        delete all
+        stop when time > $&settle_end
+        resume
+        let now = time[length(time) - 1]
+        let since = now - 2u
+        let shunt = @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+        meas tran shunt_mean avg shunt from=$&since to=$&now > /dev/null
+      end
+    end
     if shunt_mean < 50n
       let searching = 0
+    end
+    let settle_time = 20u
+    if shunt_mean > 1u
+      let settle_time = 5u
     end
     let amp_now = amp_below
     let amp_below = amp_below - 6m

@@ -41,17 +41,22 @@ proc rect {layer x1 y1 x2 y2} {
 # DEVICE PLACEMENT
 # Every cell is generated at the origin, measured and moved, so only its centre matters.
 # Magic drops a second copy of a cell placed exactly on the first, so rows park their cells apart.
-proc place {name generator parameters x y flip} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$parameters
+proc centre {name x y flip} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move e [um [expr {$x - ($x1 + $x2) / 2.0}]]um
     move n [um [expr {$y - ($y1 + $y2) / 2.0}]]um
     if {$flip < 0} {upsidedown}
     select cell $name
-    lassign [box values] x1 y1 x2 y2
+    set bounds [box values]
     select clear
+    return $bounds
+}
+
+proc place {name generator parameters x y flip} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    lassign [centre $name $x $y $flip] x1 y1 x2 y2
     return [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
 }
 
@@ -93,14 +98,7 @@ proc row {tag cells straps cursor flip {isolated 0}} {
     foreach cell $cells width $widths {
         lassign $cell name size fingers
         set x [expr {$x + $width}]
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        move e [um [expr {$x - ($x1 + $x2) / 2.0}]]um
-        move n [um [expr {$y - ($y1 + $y2) / 2.0}]]um
-        if {$flip < 0} {upsidedown}
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        select clear
+        lassign [centre $name $x $y $flip] x1 y1 x2 y2
         lappend placed [concat $cell [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
         set x [expr {$x + $width + $cell_gap}]
     }
