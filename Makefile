@@ -8,6 +8,7 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CROSSINGS := sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SIMULATED := $(filter-out build/sim/rectifier_core.spice,$(CELLS:%=build/sim/%.spice))
 
 .PHONY: all setup netlist layout extract layout-image check-wells startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
 .DELETE_ON_ERROR:
@@ -23,13 +24,20 @@ $(VENV)/.done:
 	touch $@
 
 # SCHEMATIC NETLISTS
-netlist: $(NETLISTS) build/iq_probes.inc
+netlist: $(NETLISTS) $(SIMULATED) build/iq_probes.inc
 
 QUIESCENT := xdut.xref xdut.xdiv xdut.xota xdut.xcmp
 
-build/iq_probes.inc: $(VENV)/.done $(NETLISTS) cir/beiloft.spice benches/startup.sp meas/iq.py meas/netlist.py
+build/iq_probes.inc: $(VENV)/.done $(NETLISTS) $(SIMULATED) cir/beiloft.spice benches/startup.sp meas/iq.py meas/netlist.py
 	$(PYTHON) meas/iq.py --emit --netlist benches/startup.sp --netlist cir/beiloft.spice \
-	    $(NETLISTS:%=--netlist %) $(QUIESCENT:%=--block %) > $@
+	    --netlist build/xschem/rectifier_core.spice $(SIMULATED:%=--netlist %) $(QUIESCENT:%=--block %) > $@
+
+# Unit devices drawn side by side in the schematics (mirror ratios, input
+# pairs) are simulated as one device with their fingers and width summed,
+# which is the same circuit in less run time.
+build/sim/%.spice: build/xschem/%.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	python3 layout/merge_fingers.py $< $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem

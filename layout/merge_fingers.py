@@ -1,9 +1,11 @@
-"""Merges parallel fingers and MIM units of an extracted netlist into one device each.
+"""Merges parallel fingers and MIM units of a netlist into one device each.
 
-Magic writes every finger and every MIM unit as its own instance. Fingers that
-share model, length and all four nets become one instance with widths and
-junction areas summed and ng counting them. MIM units with the same plates and
-size become one instance with m counting them. Every other line is kept.
+Magic writes every finger and every MIM unit of the drawn core as its own
+instance, and the schematics draw matched units side by side. Fingers in one
+subcircuit that share model, length and all four nets become one instance with
+widths and junction areas summed and ng counting them. MIM units with the same
+plates and size become one instance with m counting them. A MOS device that
+already has m other than 1 stays as it is, and every other line is kept.
 """
 import argparse
 import re
@@ -43,6 +45,7 @@ def parameters(words, where):
 def merge(lines, source="netlist"):
     output = []
     groups = {}
+    subcircuit = ""
 
     def slot(key, line_text):
         if key not in groups:
@@ -55,6 +58,8 @@ def merge(lines, source="netlist"):
         words = line.split()
         if line.startswith("+"):
             raise NetlistError(f"{where}: continuation lines are not handled")
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            subcircuit = words[1]
         if not words or not words[0].upper().startswith("X"):
             output.append(line)
             continue
@@ -68,15 +73,16 @@ def merge(lines, source="netlist"):
             drain, gate, source_net, body = nets
             fixed = tuple(sorted((name, text) for name, text in values.items()
                                  if name not in SUMMED + ("ng", "m")))
-            if values.get("m", "1") != "1":
-                raise NetlistError(f"{where}: m={values['m']} is not handled")
-            key = ("mos", model, tuple(sorted((drain, source_net))), gate, body, fixed)
+            if value(values.get("m", "1"), where) != 1:
+                output.append(line)
+                continue
+            key = ("mos", subcircuit, model, tuple(sorted((drain, source_net))), gate, body, fixed)
             slot(key, (words[0], nets, values, where))
         elif model == "cap_cmim":
             if len(nets) != 2:
                 raise NetlistError(f"{where}: cap_cmim needs two nets, has {len(nets)}")
             fixed = tuple(sorted((name, text) for name, text in values.items() if name != "m"))
-            key = ("cap", model, tuple(nets), fixed)
+            key = ("cap", subcircuit, model, tuple(nets), fixed)
             slot(key, (words[0], nets, values, where))
         else:
             output.append(line)
@@ -96,19 +102,19 @@ def merge(lines, source="netlist"):
                     if field in member:
                         total[field] += value(member[field], member_where)
                 fingers += int(value(member.get("ng", "1"), member_where))
-            extra = " ".join(f"{field}={text}" for field, text in entry[5])
+            extra = " ".join(f"{field}={text}" for field, text in entry[6])
             sums = " ".join(f"{field}={total[field]:.6g}" for field in SUMMED if field in values)
-            result.append(f"{name} {' '.join(nets)} {entry[1]} {sums} ng={fingers} {extra}".rstrip())
+            result.append(f"{name} {' '.join(nets)} {entry[2]} {sums} ng={fingers} {extra}".rstrip())
         else:
             count = sum(int(value(member.get("m", "1"), member_where)) for _, _, member, member_where in members)
-            extra = " ".join(f"{field}={text}" for field, text in entry[3])
-            result.append(f"{name} {' '.join(nets)} {entry[1]} {extra} m={count}")
+            extra = " ".join(f"{field}={text}" for field, text in entry[4])
+            result.append(f"{name} {' '.join(nets)} {entry[2]} {extra} m={count}")
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="merge_fingers.py", description=__doc__.splitlines()[0])
-    parser.add_argument("source", help="netlist written by signoff extract")
+    parser.add_argument("source", help="netlist written by signoff extract or xschem")
     parser.add_argument("target", help="merged netlist")
     args = parser.parse_args(argv)
     try:

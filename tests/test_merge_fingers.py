@@ -73,12 +73,31 @@ def test_merged_width_sums_in_either_order():
     assert values["ng"] == "2"
 
 
+def test_devices_with_m_stay_as_they_are():
+    text = NETLIST.replace("C0 a b 1.5f", "X7 a g b vss sg13_lv_nmos w=10u l=0.5u m=2\n"
+                                           "X8 a g b vss sg13_lv_nmos w=10u l=0.5u m=2")
+    lines = merged(text)
+    assert "X7 a g b vss sg13_lv_nmos w=10u l=0.5u m=2" in lines
+    assert "X8 a g b vss sg13_lv_nmos w=10u l=0.5u m=2" in lines
+    head, values = fields(lines[2])
+    assert values["ng"] == "2"
+
+
+def test_subcircuits_stay_apart():
+    text = NETLIST + NETLIST.replace("core", "twin")
+    lines = merged(text)
+    assert sum("sg13_lv_nmos" in line for line in lines) == 6
+    assert lines.index(".ends core") < lines.index(".subckt twin a b c vss")
+    twin = lines[lines.index(".subckt twin a b c vss"):]
+    assert any(line.startswith("X0 a g b vss sg13_lv_nmos") for line in twin)
+
+
 # REFUSED INPUT
 
 @pytest.mark.parametrize("line, message", [
     ("X7 a g vss sg13_lv_nmos w=10u l=0.5u", "needs four nets"),
     ("X7 a g b vss sg13_lv_nmos w=10x l=0.5u", "is not a number"),
-    ("X7 a g b vss sg13_lv_nmos w=10u l=0.5u m=2", "m=2 is not handled"),
+    ("X7 a g b vss sg13_lv_nmos w=10u l=0.5u m=k", "is not a number"),
     ("X7 a b cap_cmim l=1u w=1u m=k", "is not a number"),
     ("+ w=10u", "continuation lines"),
 ])
