@@ -6,6 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CROSSINGS := sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
+JOBS ?= 2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -78,16 +79,16 @@ onset efficiency: netlist extract
 	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER)
 
 # RUNS OUTSIDE CI
-onset-rate: netlist
+onset-rate: netlist extract
 	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER) --at slow_rate=50 --out build/signoff/onset_rate
 
-crossings: netlist
-	$(SIGNOFF) sim benches/crossings.toml startup settle --corner $(CROSSINGS) --samples 0 \
+crossings: netlist extract
+	$(SIGNOFF) sim benches/crossings.toml startup settle --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	    --out build/signoff/crossings
 
-envelopes: netlist
-	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold --out build/signoff/envelope_low
-	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold --at range_high=1 \
+envelopes: netlist extract
+	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --out build/signoff/envelope_low
+	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --at range_high=1 \
 	    --out build/signoff/envelope_high
 
 # TESTS
