@@ -10,7 +10,7 @@ JOBS ?= 2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist layout extract layout-image check-wells startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
+.PHONY: all setup netlist layout extract layout-image check-wells startup efficiency onset onset-rate crossings envelopes envelope-plots test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -21,6 +21,10 @@ setup: $(VENV)/.done
 $(VENV)/.done:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q numpy pytest
+	touch $@
+
+$(VENV)/.plots: $(VENV)/.done
+	$(VENV)/bin/pip install -q matplotlib
 	touch $@
 
 # SCHEMATIC NETLISTS
@@ -90,6 +94,9 @@ envelopes: netlist extract
 	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --out build/signoff/envelope_low
 	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --at range_high=1 \
 	    --out build/signoff/envelope_high
+
+envelope-plots: $(VENV)/.plots
+	$(PYTHON) runs/plot_envelopes.py --out runs/envelopes build/signoff/envelope_low build/signoff/envelope_high
 
 # TESTS
 unit: setup

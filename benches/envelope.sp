@@ -35,7 +35,9 @@ meas tran amp_hold max vin from=354u to=355u
 meas tran rail_hold avg v(vout) from=350u to=355u
 meas tran rail_off_min min v(vout) from=370u to=480u
 meas tran rail_peak max v(vout)
-meas tran rail_return_peak max v(vout) from=480u to=560u
+* The window opens at 470 us because in the high range the rail peaks while
+* the emf is still returning.
+meas tran rail_return_peak max v(vout) from=470u to=560u
 meas tran rail_end avg v(vout) from=555u to=560u
 meas tran pgood_end avg v(pgood) from=555u to=560u
 let amp_hold_mv = amp_hold*1000

@@ -86,6 +86,7 @@ Other targets:
 | `make onset-rate` | the onset bench with the slow ramp at half rate, for the quasi-static check |
 | `make crossings` | startup and settle at sf and fs at 37 C, ss at 70 C, ff at 0 C and with passives opposite the transistors (benches/crossings.toml) |
 | `make envelopes` | a slow carrier rise and a long fade to zero in both ranges at tt and ss_cold (benches/envelope.sp) |
+| `make envelope-plots` | the event figures of those runs and their plots in runs/envelopes/ (needs matplotlib, which it installs into build/venv) |
 
 The Python measurement scripts in meas/ need numpy, which `make` installs into build/venv.
 
