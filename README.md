@@ -63,7 +63,7 @@ Every figure below comes from the drawn core, extracted by Magic with its finger
 
 The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 455,320 um2 (614 x 741 um), of which the eight pumps hold 174,050 um2 of MIM. Its input capacitance is 17.0 pF at tt and 350 mV (benches/char/core.sp on the extracted netlist, 17.4 pF on the schematic), and the tuning capacitor in benches/coil.inc follows it. The core alone at 350 mV carries 48.6 uA at 0 V and 31.4 uA at 1.05 V at tt, and 13.6 and 10.0 uA at ss_cold (same bench, extracted), against the 5.6 uA of the onset point.
 
-Halving the onset bench's slow-ramp rate moved amp_mv at tt by 0.60 mV (runs/onset_rate.md). Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the review of the plan and of the first circuit and where each finding stands, and doc/design_notes.md the design failures met so far.
+Halving the onset bench's slow-ramp rate moved amp_mv at tt by 0.60 mV (runs/onset_rate.md). The six crossing corners of benches/crossings.toml meet every row that they run except quiescent, a typical-corner row, which is 531 nA at ff_cold (runs/crossings.md). Through a 300 us carrier rise and a 100 us fade to zero the rail comes back in both ranges at tt and ss_cold, and pgood returns with the rail at 1.07 to 1.28 V, above the pgood_rise band as on the stress bench (runs/envelopes.md). Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the review of the plan and of the first circuit and where each finding stands, and doc/design_notes.md the design failures met so far.
 
 ## Tools and commands
 

@@ -213,3 +213,10 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** in a sign-off run that shared the 8 cores with a second one, every stress and loop run was stopped at its 30-minute limit and gave no figure (signoff run of signoff/beiloft.toml at fceebc6).
 - **Cause:** with about 16 simulations on 8 cores each run took about twice its unloaded time, and these two benches are the longest.
 - **Fix:** the onset, stress and loop benches allow 45 minutes. Alone, the stress and loop runs finished in 18 and 25 minutes (signoff sim at 7c18124).
+
+## ready_b does not re-arm in a slow fade
+
+- **Seen:** in the envelope bench the rail falls from 1.0 V to zero at about 0.03 V/us, and ready_b stays at 0 V all the way down in both ranges at tt and ss_cold (build/signoff/w_cross_envelope_*, extracted core, runs/envelopes.md). On the return ready_b rises with the rail at 0.28 to 0.56 V, as on a first start, so none of these runs hung.
+- **Cause:** the replica node follows the supply down to about 0.55 V and is then left on its 63 fF at 0.39 to 0.57 V while the supply goes to zero. XMI1N, which trips 0.47 to 0.63 V above vss, holds rdy1 low until the rail is too low to carry logic (scratch deck, reference alone on a supply falling at 0.03 V/us, tt and ss_cold, schematic).
+- **Tried:** an lv PMOS from the replica to the rail (0.15/0.5 um, gate, source and n-well on vdd) as a junction clamp. It brought the replica down to 0.10 V (tt) and 0.21 V (ss_cold) by the end of a 47 us off time, but ready_b still did not re-arm on the fall and came back high on the return at the same rail, 0.26 and 0.51 V (same scratch deck). Not kept.
+- **Fix:** none yet. The re-arm needs a detector that works on the rail or the bias current rather than on a charged node against vss. ready_b_rearm stays in signoff/pending.

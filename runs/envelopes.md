@@ -59,7 +59,7 @@ pgood_rise is missed in every case, as in signoff/pending. On the return the rai
 
 ## Observations
 
-- **ready_b never re-arms in a slow fade.** In all four runs ready_b stays at 0 V while the rail falls from 1.0 V to zero at about 0.03 V/us. The hold is therefore released at the start of the return until the reference's start-up pulls ready_b up again with the rail at 0.28 to 0.56 V. For the low range at ss_cold this takes 15 us, while the rail climbs from 0 to 0.48 V with the reference not yet running and the shunt gate free of its pull-down. Here the rail came through, but this is the state that ready_b exists to prevent. It is the ready_b_rearm item of signoff/pending, met on a slower fall than the stress bench's dip.
+- **ready_b never re-arms in a slow fade.** In all four runs ready_b stays at 0 V while the rail falls from 1.0 V to zero at about 0.03 V/us. We ran the reference alone on a supply falling at the same rate in a scratch deck (tt and ss_cold, schematic). Its replica node follows the supply down to about 0.55 V and then stays on its capacitor at 0.39 to 0.57 V while the supply goes to zero. XMI1N, which trips 0.47 to 0.63 V above vss, therefore holds rdy1 low for as long as the rail can carry logic. After a full fade the return is a fresh start, and ready_b comes back high with the rail at 0.28 to 0.56 V, as it does on the first rise. Nothing hung here. A partial fade, with the rail falling to 0.5 to 0.8 V and coming back, would return with the hold released and vref low (0.43 V at a 0.55 V supply at ss_cold, reference alone). No bench has that case yet. This is the ready_b_rearm item of signoff/pending, seen on a slower fall than the stress bench's dip.
 - **ready_b releases the shunt late on every fast return.** vref reaches 95 % 1 to 2 us after the rail does, and ready_b falls with the rail already at 1.05 to 1.27 V. The shunt is held off until then, so the rail overshoots. The high range at ss_cold comes closest to clamp_peak, at 1.279 V.
 - **The low range at ss_cold starts at the top of the ramp.** The rail starts to climb near 320 mV and reaches 95 % only when ampset reaches 350 mV at 305 us, which agrees with the start amplitude (start_mv) of 345.6 mV from the onset bench. At tt it starts near 230 mV and reaches 95 % at 275 mV. On the rise at ss_cold the reference lags the rail (vref at 0.22 V with the rail at 0.77 V), and ready_b falls only with the rail at 1.01 V.
 - **The high range follows the carrier on the rise.** With two levels bypassed, the rail tracks the ramp until ampset reaches about 346 mV (tt) and 381 mV (ss_cold). At tt ready_b falls with the rail at 0.80 V, and the rail then takes 17 us more to reach 95 % as the amplitude rises.
