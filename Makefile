@@ -6,11 +6,12 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CROSSINGS := sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
+JOBS ?= 2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIMULATED := $(filter-out build/sim/rectifier_core.spice,$(CELLS:%=build/sim/%.spice))
 
-.PHONY: all setup netlist layout extract layout-image check-wells startup efficiency onset onset-rate crossings envelopes test unit signoff pending clean
+.PHONY: all setup netlist layout extract layout-image check-wells startup efficiency onset onset-rate crossings envelopes envelope-plots test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -21,6 +22,10 @@ setup: $(VENV)/.done
 $(VENV)/.done:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q numpy pytest
+	touch $@
+
+$(VENV)/.plots: $(VENV)/.done
+	$(VENV)/bin/pip install -q matplotlib
 	touch $@
 
 # SCHEMATIC NETLISTS
@@ -86,17 +91,20 @@ onset efficiency: netlist extract
 	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER)
 
 # RUNS OUTSIDE CI
-onset-rate: netlist
+onset-rate: netlist extract
 	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER) --at slow_rate=50 --out build/signoff/onset_rate
 
-crossings: netlist
-	$(SIGNOFF) sim benches/crossings.toml startup settle --corner $(CROSSINGS) --samples 0 \
+crossings: netlist extract
+	$(SIGNOFF) sim benches/crossings.toml startup settle --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	    --out build/signoff/crossings
 
-envelopes: netlist
-	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold --out build/signoff/envelope_low
-	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold --at range_high=1 \
+envelopes: netlist extract
+	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --out build/signoff/envelope_low
+	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --at range_high=1 \
 	    --out build/signoff/envelope_high
+
+envelope-plots: $(VENV)/.plots
+	$(PYTHON) runs/plot_envelopes.py --out runs/envelopes build/signoff/envelope_low build/signoff/envelope_high
 
 # TESTS
 unit: setup

@@ -221,3 +221,10 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Fix, first part:** [spice] options add trtol=20 and chgtol=1e-13, which stop most rejected time points. A 10 us slice of the settle run took 63 s against 83 s, and the onset at tt (269.4 mV, start 260.5 mV, efficiency 60.1 against 60.2 %) and the start-up at tt (t95 4.04 us, reference 6.84 against 6.81 us, emf 51.74 against 51.83 mV) kept their figures (signoff sim, tt, extracted core). The benches run longest first, and `make test` runs the two configurations side by side.
 - **Fix, second part:** the loop bench holds its envelope from 15 us and steps at 20 us (4 x 65 us in place of 4 x 80 us), with the high-range runs started from an envelope of 0.26 V. The fits gave 73.5 and 82.2 deg at tt and 50.9 and 82.1 deg at ss_cold, against 74.1, 82.4, 49.6 and 82.3 deg before (signoff sim of loop, extracted core). The onset search steps down every 5 us while the shunt carries over 1 uA, which took the run at tt from 326 to 300 us with amp_mv at 269.8 against 269.4 mV.
 - **Tried and dropped:** a 4 ns step limit cut the settle run by only 13 % and moved the emf that holds 700 mV by 6 %, because the bench's peak detector samples the carrier more coarsely. Starting the settle run nearer its end state (an initial envelope, a ramped amplitude, the coil's common mode set to 0.85 V) did not shorten it: the rail still jumps to 1.19 V at tt and 1.33 V at ff_hot in the first microsecond as the core's nodes find their high-range levels, and vref then settles for 30 us, so ff_hot still moved 1.06 mV between 25-30 and 35-40 us.
+
+## ready_b does not re-arm in a slow fade
+
+- **Seen:** in the envelope bench the rail falls from 1.0 V to zero at about 0.03 V/us, and ready_b stays at 0 V all the way down in both ranges at tt and ss_cold (build/signoff/w_cross_envelope_*, extracted core, runs/envelopes.md). On the return ready_b rises with the rail at 0.28 to 0.56 V, as on a first start, so none of these runs hung.
+- **Cause:** the replica node follows the supply down to about 0.55 V and is then left on its 63 fF at 0.39 to 0.57 V while the supply goes to zero. XMI1N, which trips 0.47 to 0.63 V above vss, holds rdy1 low until the rail is too low to carry logic (scratch deck, reference alone on a supply falling at 0.03 V/us, tt and ss_cold, schematic).
+- **Tried:** an lv PMOS from the replica to the rail (0.15/0.5 um, gate, source and n-well on vdd) as a junction clamp. It brought the replica down to 0.10 V (tt) and 0.21 V (ss_cold) by the end of a 47 us off time, but ready_b still did not re-arm on the fall and came back high on the return at the same rail, 0.26 and 0.51 V (same scratch deck). Not kept.
+- **Fix:** none yet. The re-arm needs a detector that works on the rail or the bias current rather than on a charged node against vss. ready_b_rearm stays in signoff/pending.
