@@ -39,7 +39,9 @@ def find_runs(folders):
         for data in sorted(Path(folder).glob("spec/envelope/*/envelope.dat")):
             deck = (data.parent / "run.sp").read_text(errors="replace")
             settings = re.findall(r"(?im)^\.param\s+range_high\s*=\s*(\S+)", deck)
-            high = bool(settings) and float(settings[-1]) > 0.5
+            if not settings:
+                raise wave.MeasureError(f"{data.parent / 'run.sp'}: no range_high setting")
+            high = float(settings[-1]) > 0.5
             corner = re.sub(r"_range_high_.*$", "", data.parent.name)
             found.append({"corner": corner, "range": "high" if high else "low",
                           "data": data, "log": data.parent / "run.log", "folder": folder})
@@ -47,9 +49,13 @@ def find_runs(folders):
 
 
 def printed(log):
-    text = log.read_text(errors="replace") if log.exists() else ""
-    return {name: float(value) for name, value in
-            re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
+    if not log.exists():
+        raise wave.MeasureError(f"{log}: no such file")
+    figures = {name: float(value) for name, value in
+               re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))}
+    if not figures:
+        raise wave.MeasureError(f"{log}: no figures printed by the deck")
+    return figures
 
 
 # EVENTS
@@ -58,8 +64,8 @@ def logic(signal, vout):
     return np.where(np.maximum.accumulate(vout) >= LOGIC_FLOOR, signal - 0.5 * vout, -1.0)
 
 
-def first_after(times, start):
-    later = times[times >= start]
+def first_after(times, start, stop=np.inf):
+    later = times[(times >= start) & (times < stop)]
     return float(later[0]) if len(later) else None
 
 
@@ -68,6 +74,9 @@ def at(time, values, moment):
 
 
 def events(time, vout, vref, pgood, ready_b, ampset):
+    # Allow 1 ns for the last time point as written by wrdata
+    if time[-1] < END - 1e-9:
+        raise wave.MeasureError(f"run ends at {1e6 * time[-1]:.1f} us, before {1e6 * END:.0f} us")
     rail_hold = wave.window_mean(time, vout, *HOLD)
     vref_hold = wave.window_mean(time, vref, *HOLD)
     good = logic(pgood, vout)
@@ -82,15 +91,15 @@ def events(time, vout, vref, pgood, ready_b, ampset):
     result = {"rail_hold": rail_hold, "vref_hold": vref_hold}
 
     # SLOW RISE
-    moment = first_after(rail_up, 0.0)
+    moment = first_after(rail_up, 0.0, FADE_START)
     result["rise_rail_us"] = None if moment is None else 1e6 * moment
     result["rise_rail_amp_mv"] = None if moment is None else 1e3 * at(time, ampset, moment)
-    moment = first_after(vref_up, 0.0)
+    moment = first_after(vref_up, 0.0, FADE_START)
     result["rise_vref_us"] = None if moment is None else 1e6 * moment
-    moment = first_after(hold_down, 0.0)
+    moment = first_after(hold_down, 0.0, FADE_START)
     result["rise_ready_us"] = None if moment is None else 1e6 * moment
     result["rise_ready_rail"] = at(time, vout, moment)
-    moment = first_after(good_up, 0.0)
+    moment = first_after(good_up, 0.0, FADE_START)
     result["rise_pgood_us"] = None if moment is None else 1e6 * moment
     result["rise_pgood_rail"] = at(time, vout, moment)
     result["rise_peak"] = float(vout[time < FADE_START].max())
@@ -187,8 +196,9 @@ def main(argv=None):
                    "pgood": data.column("v(pgood)"), "ready_b": data.column("v(xdut.ready_b)"),
                    "ampset": data.column("v(ampset)")}
         figures = events(time, **columns)
+        logged = printed(run["log"])
         print(f"== {run['range']} range, {run['corner']} ({run['folder']})")
-        for name, value in printed(run["log"]).items():
+        for name, value in logged.items():
             print(f"  {name} = {value:.6g}")
         for name, value in figures.items():
             print(f"  {name}: {show(value)}")
