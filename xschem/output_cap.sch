@@ -4,21 +4,16 @@ K {}
 V {}
 S {}
 E {}
-N -200 -100 0 -100 {}
-N 0 -100 0 -30 {}
-N 0 -100 160 -100 {}
-N 160 -100 160 0 {}
-N 160 0 180 0 {}
-N 0 30 0 100 {}
-N -200 100 0 100 {}
-N 0 100 220 100 {}
-N 220 30 220 100 {}
-N 220 -30 220 0 {}
-N 220 0 220 30 {}
+N -200 -100 -60 -100 {}
+N -60 -100 -60 0 {}
+N -60 0 -20 0 {}
+N 20 -30 20 0 {}
+N 20 0 20 30 {}
+N 20 30 20 100 {}
+N -200 100 20 100 {}
 C {iopin.sym} -200 -100 0 1 {name=p1 lab=vout sim_pinnumber=1}
 C {iopin.sym} -200 100 0 1 {name=p2 lab=vss sim_pinnumber=2}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 w=30u l=30u m=74 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MC2 w=200u l=10u ng=20 m=10 model=sg13_hv_nmos spiceprefix=X}
-T {74 units of 30 um, 100 pF in 0.067 mm2} -160 40 0 0 0.2 0.2 {}
-T {hv gate capacitance, about 80 pF at 1.0 V in 0.02 mm2 and no MIM;} 240 40 0 0 0.2 0.2 {}
-T {halves the carrier ripple in the high range, small while the rail starts} 240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MC1 w=200u l=10u ng=20 m=25 model=sg13_hv_nmos spiceprefix=X}
+T {hv gate capacitance, 204 pF at 1.0 V at tt and 197 pF at ss_cold in 0.05 mm2, no MIM} 60 -20 0 0 0.2 0.2 {}
+T {hv because the rail can reach 1.4 V, and an lv gate of the same capacitance} 60 0 0 0 0.2 0.2 {}
+T {would leak about 2.5 uA at tt and 12 uA at ff_hot through its oxide} 60 20 0 0 0.2 0.2 {}

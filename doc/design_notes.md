@@ -228,3 +228,17 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Cause:** the replica node follows the supply down to about 0.55 V and is then left on its 63 fF at 0.39 to 0.57 V while the supply goes to zero. XMI1N, which trips 0.47 to 0.63 V above vss, holds rdy1 low until the rail is too low to carry logic (scratch deck, reference alone on a supply falling at 0.03 V/us, tt and ss_cold, schematic).
 - **Tried:** an lv PMOS from the replica to the rail (0.15/0.5 um, gate, source and n-well on vdd) as a junction clamp. It brought the replica down to 0.10 V (tt) and 0.21 V (ss_cold) by the end of a 47 us off time, but ready_b still did not re-arm on the fall and came back high on the return at the same rail, 0.26 and 0.51 V (same scratch deck). Not kept.
 - **Fix:** none yet. The re-arm needs a detector that works on the rail or the bias current rather than on a charged node against vss. ready_b_rearm stays in signoff/pending.
+
+## A returning carrier overshot the rail in the high range
+
+- **Seen:** in the high-range run of the stress bench the rail peaked at 1.357 V at tt, 2.1 us after the carrier began to come back from its fade, close to the 1.40 V of clamp_peak, with the OTA's tail at 30 nA (signoff sim of stress, tt, extracted core, first round of the resized core's pgood changes).
+- **Cause:** during the fade the rail sat at 0.85 V with ready_b low, and the OTA pulled the shunt gate down to 0.29 V. The returning surplus charged the rail at up to 0.5 V/us, and only C1 moves the gate that fast. With 1 pF against about 0.37 pF of other gate capacitance it passes 0.73 of the rail's step, and the OTA slews the gate at about 20 mV/us. The clamp sensor never conducted, because each 1.07 Mohm rhigh section of its divider carries about 34 fF to the substrate, so the divider reads about 30 % low on a fast edge.
+- **Tried:** C1 at 3 pF, then C1 at 2 pF with the ready_b hold twice as strong. The second met clamp_peak with 1.212, 1.161 and 1.211 V at tt, ss_cold and ff_hot, but a falling rail then dragged the gate down through C1 and halved the loop's slowest pole. The loadstep rail still drifted 9.5 and 27.9 mV before the step at tt and ff_hot, so load_step had no value, and a 45 nA tail left 11.9 mV at ff_hot. C1 stays at 1 pF.
+- **Fix:** none in the shunt. With the final pgood changes (sense tap, comparator, rail sense) the peak is 1.354, 1.285 and 1.330 V at tt, ss_cold and ff_hot (signoff sim of stress, extracted core), inside the row with 46 mV to spare at tt.
+
+## output_cap held MIM beyond the kit's rule
+
+- **Seen:** the drawn core holds 174,050 um2 of MIM, and output_cap's 74 MIM units added 66,600 um2, where MIM.gR allows 174,800 um2 a chip.
+- **Cause:** output_cap was built as 100 pF of MIM with 80 pF of hv NMOS gate beside it.
+- **Fix:** output_cap is 25 units of 200/10 um sg13_hv NMOS gate (gate on vout, the rest on vss) and holds no MIM. At 1.0 V and 20 MHz it gives 204.3, 196.7 and 212.6 pF at tt, ss_cold and ff_hot, against 182.0, 188.9 and 175.3 pF before, and it takes 123, 109 and 137 pC to charge to 1.0 V, against 149, 154 and 145 pC, so start-up is not slowed (benches/char/output_cap.sp on both versions). It is hv because the rail can reach 1.4 V. An lv gate would take a third of the area, but the same capacitance would leak 2.5 uA at tt and 12 uA at ff_hot through its oxide, and it would carry the rail's full peak as lv stress.
+- **Still open:** the rest of the block holds 3,512 um2 of MIM (C1 and the clamp sensor's C4 to C6 in the shunt, the divider's sense capacitors and the reference's small capacitors), so the whole IP comes to 177,562 um2, 2,762 um2 over MIM.gR (signoff/pending).
