@@ -63,8 +63,8 @@ C {devices/lab_pin.sym} 440 -210 0 0 {name=l12 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 480 -255 0 1 {name=l13 sig_type=std_logic lab=source}
 T {INPUT PAIR} 160 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -100 0 0 {name=M1A
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -75,8 +75,8 @@ N 180 -130 180 -180 {}
 N 180 -70 180 20 {}
 N 140 -100 140 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -100 0 0 {name=M1B
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -87,8 +87,8 @@ N 280 -130 280 -180 {}
 N 280 -70 280 20 {}
 N 240 -100 240 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -100 0 0 {name=M1C
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -99,8 +99,8 @@ N 380 -130 380 -180 {}
 N 380 -70 380 20 {}
 N 340 -100 340 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -100 0 0 {name=M1D
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -111,8 +111,8 @@ N 480 -130 480 -180 {}
 N 480 -70 480 20 {}
 N 440 -100 440 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -100 0 0 {name=M2A
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -123,8 +123,8 @@ N 680 -130 680 -180 {}
 N 680 -70 680 20 {}
 N 640 -100 640 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -100 0 0 {name=M2B
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -135,8 +135,8 @@ N 780 -130 780 -180 {}
 N 780 -70 780 20 {}
 N 740 -100 740 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -100 0 0 {name=M2C
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -147,8 +147,8 @@ N 880 -130 880 -180 {}
 N 880 -70 880 20 {}
 N 840 -100 840 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=M2D
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -159,8 +159,8 @@ N 980 -130 980 -180 {}
 N 980 -70 980 20 {}
 N 940 -100 940 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -100 0 0 {name=M2E
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -171,8 +171,8 @@ N 1080 -130 1080 -180 {}
 N 1080 -70 1080 20 {}
 N 1040 -100 1040 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -100 0 0 {name=M2F
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -183,8 +183,8 @@ N 1180 -130 1180 -180 {}
 N 1180 -70 1180 20 {}
 N 1140 -100 1140 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -100 0 0 {name=M2G
-l=1u
-w=8u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -194,8 +194,8 @@ C {devices/lab_pin.sym} 1280 -100 0 1 {name=l24 sig_type=std_logic lab=tail}
 N 1280 -130 1280 -180 {}
 N 1280 -70 1280 20 {}
 N 1240 -100 1240 -40 {}
-T {8u/1u units stay in weak inversion,
-so the tail keeps headroom at 0.75 V, ss_cold} 150 -20 0 0 0.2 0.2 {}
+T {4u/0.5u units: weak inversion keeps the tail's headroom
+at 0.75 V, ss_cold, and small gates keep the rail's slope off vref} 150 -20 0 0 0.2 0.2 {}
 T {7 units on inn against 4 on inp
 put the rising trip near 0.91 V} 650 -20 0 0 0.2 0.2 {}
 N 180 -180 1280 -180 {}

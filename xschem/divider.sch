@@ -169,3 +169,11 @@ C {sg13g2_pr/cap_cpara.sym} 1200 -300 0 0 {name=C2 C=5f model=cparasitic spicepr
 C {lab_pin.sym} 1200 -330 0 0 {name=l103 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1200 -270 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {sense route to the comparator} 1160 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=C3 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 -430 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 -370 0 0 {name=l106 sig_type=std_logic lab=sense}
+C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C4 w=20u l=17u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 -230 0 0 {name=l107 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1500 -170 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {C3 over C4 in the ratio 27 to 23 holds sense at 0.54 of a moving rail.
+Without them the string's own capacitance makes sense lag by about 0.3 us.} 1460 -140 0 0 0.2 0.2 {}

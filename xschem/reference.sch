@@ -763,3 +763,44 @@ C=5f
 spiceprefix=X}
 C {devices/lab_pin.sym} 8000 490 0 0 {name=l235 sig_type=std_logic lab=ready_b}
 C {devices/lab_pin.sym} 8000 550 0 0 {name=l236 sig_type=std_logic lab=vss}
+T {RAIL SENSE} 9000 -330 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9000 -200 0 0 {name=MSP
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9020 -170 0 1 {name=l237 sig_type=std_logic lab=railok}
+C {devices/lab_pin.sym} 8980 -200 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 9020 -230 0 1 {name=l239 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 9020 -200 0 1 {name=l240 sig_type=std_logic lab=vdd}
+T {gate at vss like MH, but weak enough to need about 0.15 V more than the core,
+so railok falls near 0.66 V at tt, 0.56 V at ff_hot and 0.74 V at ss_cold} 9095 -212 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9000 -80 0 0 {name=MSN
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9020 -110 0 1 {name=l241 sig_type=std_logic lab=railok}
+C {devices/lab_pin.sym} 8980 -80 0 0 {name=l242 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 9020 -50 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 9020 -80 0 1 {name=l244 sig_type=std_logic lab=vss}
+T {one core unit as pull-down, since ngate holds while the rail falls} 9095 -92 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 40 0 0 {name=MRA
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 9020 70 0 1 {name=l245 sig_type=std_logic lab=rdy1}
+C {devices/lab_pin.sym} 8980 40 0 0 {name=l246 sig_type=std_logic lab=railok}
+C {devices/lab_pin.sym} 9020 10 0 1 {name=l247 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 9020 40 0 1 {name=l248 sig_type=std_logic lab=vdd}
+T {raises rdy1 past MI1N while railok is low, apart from the release through replica} 9095 28 0 0 0.25 0.25 {}
