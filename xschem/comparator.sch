@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 480 -255 0 1 {name=l13 sig_type=std_logic lab=source}
 T {INPUT PAIR} 160 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -100 0 0 {name=M1A
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -76,7 +76,7 @@ N 180 -70 180 20 {}
 N 140 -100 140 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -100 0 0 {name=M1B
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -88,7 +88,7 @@ N 280 -70 280 20 {}
 N 240 -100 240 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -100 0 0 {name=M1C
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -100,7 +100,7 @@ N 380 -70 380 20 {}
 N 340 -100 340 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -100 0 0 {name=M1D
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -112,7 +112,7 @@ N 480 -70 480 20 {}
 N 440 -100 440 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -100 0 0 {name=M2A
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -124,7 +124,7 @@ N 680 -70 680 20 {}
 N 640 -100 640 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -100 0 0 {name=M2B
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -136,7 +136,7 @@ N 780 -70 780 20 {}
 N 740 -100 740 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -100 0 0 {name=M2C
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -148,7 +148,7 @@ N 880 -70 880 20 {}
 N 840 -100 840 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=M2D
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -160,7 +160,7 @@ N 980 -70 980 20 {}
 N 940 -100 940 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -100 0 0 {name=M2E
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -172,7 +172,7 @@ N 1080 -70 1080 20 {}
 N 1040 -100 1040 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -100 0 0 {name=M2F
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -184,7 +184,7 @@ N 1180 -70 1180 20 {}
 N 1140 -100 1140 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -100 0 0 {name=M2G
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -194,8 +194,8 @@ C {devices/lab_pin.sym} 1280 -100 0 1 {name=l24 sig_type=std_logic lab=tail}
 N 1280 -130 1280 -180 {}
 N 1280 -70 1280 20 {}
 N 1240 -100 1240 -40 {}
-T {4u/0.5u units: weak inversion keeps the tail's headroom
-at 0.75 V, ss_cold, and small gates keep the rail's slope off vref} 150 -20 0 0 0.2 0.2 {}
+T {2u/0.5u units: weak inversion keeps the tail's headroom at 0.75 V, ss_cold,
+small gates keep the rail's slope off vref, and small drains keep right fast} 150 -20 0 0 0.2 0.2 {}
 T {7 units on inn against 4 on inp
 put the rising trip near 0.91 V} 650 -20 0 0 0.2 0.2 {}
 N 180 -180 1280 -180 {}
@@ -290,17 +290,17 @@ T {load equal to ibias} 1820 -345 0 0 0.2 0.2 {}
 N 1780 -330 1780 -420 {}
 N 1740 -300 1740 -360 {}
 N 1780 -270 1780 170 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 200 0 0 {name=M7
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 200 0 0 {name=M7
 l=1u
 w=1u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1780 200 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {hv threshold trips high
-on right, for a fast fall} 1800 240 0 0 0.2 0.2 {}
+T {lv threshold, so right needs a short
+swing to raise pgood on a fast rail} 1800 240 0 0 0.2 0.2 {}
 N 1700 20 1700 200 {}
 N 1700 200 1740 200 {}
 N 1780 230 1780 420 {}

@@ -213,3 +213,36 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** in a sign-off run that shared the 8 cores with a second one, every stress and loop run was stopped at its 30-minute limit and gave no figure (signoff run of signoff/beiloft.toml at fceebc6).
 - **Cause:** with about 16 simulations on 8 cores each run took about twice its unloaded time, and these two benches are the longest.
 - **Fix:** the onset, stress and loop benches allow 45 minutes. Alone, the stress and loop runs finished in 18 and 25 minutes (signoff sim at 7c18124).
+
+## The OTA and comparator inputs pushed vref around
+
+- **Seen:** on the old core, with the rail falling at 0.1 V/us to 0.66 V and coming back at 0.2 V/us, vref swung between 0.437 and 0.576 V at ff_hot, against 0.490 to 0.511 V for the reference alone (scratch deck with the control blocks on an ideal rail).
+- **Cause:** below target, fb and sense sit under vref, so the OTA and comparator tails follow the rail at about half its slope. The gate capacitance of the vref-side devices (48 um2 in the OTA, 56 um2 in the comparator) couples that slope into vref faster than its follower can take it.
+- **Fix:** the OTA pair is 4u/2u (8 um2, twice the offset minimum) and its tail is 30 nA (M6 2u/4u), and the comparator units went to 4u/0.5u. The same deck then gave 0.464 to 0.538 V.
+
+## ready_b re-armed through its release path
+
+- **Seen:** on a falling rail ready_b rose again only at 0.48 V at tt and 0.32 V at ff_hot (stress bench, high-range fade, old core).
+- **Cause:** rdy1 could only rise once replica fell under MI1N's threshold. While the rail falls, MHQ holds replica near the rail and MNQ's half unit discharges CREP slowly.
+- **Fix:** a rail sense beside the release path. MSP, an hv PMOS with its gate at vss, pulls railok up against one core unit (MSN), and MRA raises rdy1 while railok is low. With MSP at 0.3u/10u the re-arm came at 0.664 V at tt and 0.561 V at ff_hot (scratch deck below).
+
+## pgood returned late on the resized core
+
+- **Seen:** the resized core brings the rail back from the low-range dip much faster than the old one, at 0.25 V/us at tt and 0.33 V/us at ff_hot between 0.85 and 0.95 V, where it passes the 0.90 to 0.97 V window in about 0.3 and 0.2 us. With the changes above, pgood returned at 1.060 V at tt (w_pgood_stress_tt, extracted core) and at 1.116 V at ff_hot (scratch replay below).
+- **Cause:** three parts, read from the replay at ff_hot. sense lagged the rail at 0.52 of it instead of 0.54, because C3 and C4 in the string ratio left the comparator's gates and the string's own capacitance uncompensated. vref rose from 0.501 to 0.533 V as the rail passed 0.89 V. The reference alone rose 10 mV, and the rest was coupled through the comparator and OTA inputs. The comparator then needed about 0.4 us to decide, since right must slew from 0 V to the hv threshold of M7 with a differential current that only grows with the ramp.
+- **Fix:** C4 is 10 x 10 um, so the capacitive ratio of the tap leads the string ratio and sense runs ahead of a fast rail by an amount that grows with the rail's step. The comparator's input units are 2u/0.5u, which halves the drain capacitance on right and the gate area on vref, and M7 is an lv NMOS, so right needs a shorter swing. A slow rail still sees 27/50 alone, so the slow-ramp thresholds stay where they were. The stress bench gives pgood_rise 0.952 V at tt and 0.963 V at ff_hot, and pgood_fall 0.826 and 0.779 V (w_pgood_f_stress_tt, w_pgood_f_stress_ff_hot, extracted core).
+- **Seen next:** C4 at 10 x 10 um with the hv M7 and 2u units still gave pgood_rise 1.044 V at ff_hot (replay), so the lead alone cannot cover the comparator's delay at 0.4 V/us.
+
+## A stiff vref cost the start-up
+
+- **Seen:** 2 pF on vref, 1 pF on stack and CFOLD four times larger held vref within 13 mV through the ff_hot dip, but 60 us after start-up vref was still 7 mV under its settled value (replay at ff_hot).
+- **Cause:** vref and stack charge from currents of a few core units, about 10 to 40 nA, so every picofarad adds tens of microseconds to the start-up, and reference_startup already takes 27.6 us at ss_cold.
+- **Fix:** none of it was kept. A 150 fF capacitor from degen to vdd, with and without a CPG six times larger, did not stop stack rising 16 to 18 mV on the ff_hot return either (replay of the reference alone). The lead in the sense tap covers the rest of the rise of vref.
+
+## ready_b re-arm set by the length of MSP
+
+- **Seen:** with MSP at 0.3u/10u the re-arm came at 0.664 V at tt and 0.561 V at ff_hot, under the 0.6 to 0.8 V aimed at (scratch deck below).
+- **Cause:** MSP carries the hv threshold's spread between the corners, about 0.1 V from tt to ff_hot.
+- **Fix:** MSP is 0.3u/20u. ready_b re-arms at 0.727 V at tt, 0.620 V at ff_hot and 0.794 V at ss_cold, and the start-up release comes 0.02, 0.13 and 0.35 us later than with 0.3u/10u. The low-range dip of the stress bench reaches 0.757 V at tt and 0.678 V at ff_hot, so ready_b stays low through it there. At ss_cold the dip reaches the trip, ready_b re-arms at 0.808 V and releases again at 0.875 V on the way back, and pgood still returns at 0.920 V (replay at ss_cold). The high-range fade of the stress bench now takes the rail only to 0.81 V at tt and 0.74 V at ff_hot, so the re-arm is read on the scratch deck and not in a sign-off run.
+
+The scratch decks above are not kept in the project. The replay runs the reference, divider, OTA, shunt and comparator schematics on an ideal rail that repeats the rail of a stress run on the extracted core, and it reproduced pgood_rise and pgood_fall at tt within 8 and 1 mV of the stress bench. The re-arm deck runs the same blocks on a rail that rises to 1.0 V in 10 us, falls at 0.055 V/us to 0.3 V and returns at 0.35 V/us, and reads the rail where ready_b passes half of it.
