@@ -125,8 +125,9 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - medium
      - Project rows: pgood rises between 0.90 and 0.97 V and falls between
        0.75 and 0.88 V, both measured in a 20 us fade.
-     - stress fade, rows pgood_rise and pgood_fall. Open: pgood falls at 0.47
-       to 0.58 V and rises at 0.62 to 1.30 V (in signoff/pending).
+     - stress, rows pgood_rise and pgood_fall on the low-range dip. Met:
+       pgood falls at 0.826, 0.840 and 0.779 V and rises at 0.952, 0.920 and
+       0.963 V at tt, ss_cold and ff_hot.
    * - S4
      - A fixed 0.5 uA step is lost in the ripple at the heavy point and can
        turn the shunt off at the light point.
@@ -168,7 +169,8 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
        mirror-loaded first stage with switched-tail hysteresis; pgood judged
        on a low-range dip with its rail slopes stated.
      - startup and stress at every corner, rows pgood_assert, pgood_rise and
-       pgood_fall. The ready_b re-arm is not mended yet (signoff/pending).
+       pgood_fall. A rail sense re-arms ready_b at 0.73 V at tt and 0.62 V
+       at ff_hot on a falling rail (scratch deck, doc/design_notes.md).
    * - V4
      - ready_b released while vref headed for its overshoot, and a 15 nA OTA
        tail slewed the shunt gate: the rail overshot to 1.13 to 1.18 V.

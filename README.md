@@ -37,7 +37,7 @@ Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spic
 
 ## Results
 
-Every figure below comes from the drawn core, extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives). The startup, onset and loadstep figures come from `signoff run signoff/beiloft.toml` at commit fceebc6, whose stress and loop runs were cut off by their time-outs on a loaded machine. The settle and mismatch figures come from .ci/run in a clean clone of 7c18124, which lengthened the settle run, stopped after 15 of the 30 samples. The stress and loop figures come from `signoff sim signoff/beiloft.toml stress loop` at commit 7c18124, whose benches are those of the final sources. The core's own configuration, `signoff run signoff/rectifier_core.toml`, passed DRC, LVS, pex and its planted fault.
+Every figure below comes from the drawn core, extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives). The startup, onset and loadstep figures come from `signoff run signoff/beiloft.toml` at commit fceebc6, whose stress and loop runs were cut off by their time-outs on a loaded machine. The settle and mismatch figures come from .ci/run in a clean clone of 7c18124, which lengthened the settle run, stopped after 15 of the 30 samples. The stress and loop figures come from `signoff sim signoff/beiloft.toml stress loop` at commit 7c18124, whose benches are those of the final sources. The core's own configuration, `signoff run signoff/rectifier_core.toml`, passed DRC, LVS, pex and its planted fault. The pgood_rise and pgood_fall rows come from `signoff sim signoff/beiloft.toml stress` at every corner after the comparator, sense tap and rail sense changes described in doc/design_notes.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -57,8 +57,8 @@ Every figure below comes from the drawn core, extracted by Magic with its finger
 | model_agreement (mV) | at most 20 | | | | model not built |
 | clamp_peak: rail peak, high range (V) | at most 1.40 | 1.437 | 1.360 | 1.395 | missed at tt (project row) |
 | pgood_assert: rail at first pgood (V) | at least 0.90 | 1.096 | 1.016 | 1.078 | met (project row) |
-| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.800 | 0.818 | 0.751 | met (project row) |
-| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 1.150 | 1.011 | 1.155 | missed (project row) |
+| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.826 | 0.840 | 0.779 | met (project row) |
+| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.952 | 0.920 | 0.963 | met (project row) |
 | core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 269.4 | | | met with the other blocks as schematics |
 
 The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 455,320 um2 (614 x 741 um), of which the eight pumps hold 174,050 um2 of MIM. Its input capacitance is 17.0 pF at tt and 350 mV (benches/char/core.sp on the extracted netlist, 17.4 pF on the schematic), and the tuning capacitor in benches/coil.inc follows it. The core alone at 350 mV carries 48.6 uA at 0 V and 31.4 uA at 1.05 V at tt, and 13.6 and 10.0 uA at ss_cold (same bench, extracted), against the 5.6 uA of the onset point.
