@@ -176,7 +176,7 @@ Short notes on what failed while the first circuit was built, why, and what we c
 
 - **Seen:** the loop bench at tt fits 47.6 degrees at the light point and 81.9 at the heavy one (build/signoff/fin_loop_tt), against 75.2 and 88.6 with the 15 nA tail.
 - **Cause:** the OTA's transconductance, and with it the crossover at the light point, rose by about three times, while the rail pole stayed where it was.
-- **Fix:** none yet. A tail near 30 nA, or a larger C1, must be weighed against the start-up peak at ss_cold and ff_hot.
+- **Fix:** M6 is 2u/4u, so the tail equals ibias at 30 nA. On the resized core the loop bench fits 86.5 and 77.0 degrees at the light point and 88.8 and 88.9 at the heavy one at tt and ss_cold (w_pgood_f_loop_tt, w_pgood_f_loop_ss_cold, extracted core), against 74.1 and 49.6 at the light point with the 45 nA tail.
 
 ## The start-up measurement crashed on an unsettled rail
 
