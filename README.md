@@ -37,7 +37,7 @@ Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spic
 
 ## Results
 
-Every figure below comes from the drawn core, extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives). The startup, onset and loadstep figures come from `signoff run signoff/beiloft.toml` at commit fceebc6, whose stress and loop runs were cut off by their time-outs on a loaded machine. The settle and mismatch figures come from .ci/run in a clean clone of 7c18124, which lengthened the settle run, stopped after 15 of the 30 samples. The stress and loop figures come from `signoff sim signoff/beiloft.toml stress loop` at commit 7c18124, whose benches are those of the final sources. The core's own configuration, `signoff run signoff/rectifier_core.toml`, passed DRC, LVS, pex and its planted fault. After the OTA, comparator, sense tap and rail sense changes described in doc/design_notes.md, `signoff sim signoff/beiloft.toml` gave the pgood_rise and pgood_fall rows (stress) at every corner, the startup rows at tt and ss_cold and the loop rows at tt and ss_cold. The ff_hot figures of those rows are still those of 7c18124.
+Every figure below comes from the drawn core, extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives). The startup, onset and loadstep figures come from `signoff run signoff/beiloft.toml` at commit fceebc6, whose stress and loop runs were cut off by their time-outs on a loaded machine. The settle and mismatch figures come from .ci/run in a clean clone of 7c18124, which lengthened the settle run, stopped after 15 of the 30 samples. The stress and loop figures come from `signoff sim signoff/beiloft.toml stress loop` at commit 7c18124, whose benches are those of the final sources. The core's own configuration, `signoff run signoff/rectifier_core.toml`, passed DRC, LVS, pex and its planted fault. After the OTA, comparator, sense tap and rail sense changes described in doc/design_notes.md, `signoff sim signoff/beiloft.toml` gave the pgood_rise, pgood_fall and start-up rows at every corner and the loop rows at tt and ss_cold. The loop figures at ff_hot are still those of 7c18124. The loadstep bench at tt then printed no deviation, because the rail had not settled before the step (signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -49,14 +49,14 @@ Every figure below comes from the drawn core, extracted by Magic with its finger
 | rail_mismatch: samples at tt (V) | 0.90 to 1.10 | 1.009 to 1.022 over 15 samples | | | 30 samples in CI |
 | load_step: deviation (mV) | at most 50 | 36.4 | 32.3 | 39.0 | met; carrier ripple 64, 58 and 66 mV peak to peak |
 | lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.457 | 1.399 | 1.410 | met |
-| startup_time: t95 at 350 mV (us) | at most 30 | 4.5 | 23.8 | 2.6 | met |
-| reference_startup (us) | at most 30 | 6.0 | 23.5 | 4.4 | met |
-| start-up rail peak, vpeak_v (V) | printed | 1.097 | 1.123 | 1.122 | |
-| quiescent (nA) | at most 500 | 457 | 387 | 446 | met at tt |
+| startup_time: t95 at 350 mV (us) | at most 30 | 4.5 | 23.8 | 3.4 | met |
+| reference_startup (us) | at most 30 | 6.0 | 23.5 | 3.9 | met |
+| start-up rail peak, vpeak_v (V) | printed | 1.097 | 1.123 | 1.073 | |
+| quiescent (nA) | at most 500 | 457 | 387 | 443 | met at tt |
 | loop_stability: phase margin, light and heavy (deg) | at least 45 | 86.5, 88.8 | 77.0, 88.9 | 82.5, 85.0 | met |
 | model_agreement (mV) | at most 20 | | | | model not built |
 | clamp_peak: rail peak, high range (V) | at most 1.40 | 1.437 | 1.360 | 1.395 | missed at tt (project row) |
-| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.086 | 1.000 | 1.078 | met (project row) |
+| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.086 | 1.000 | 1.053 | met (project row) |
 | pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.826 | 0.840 | 0.779 | met (project row) |
 | pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.952 | 0.920 | 0.963 | met (project row) |
 | core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 269.4 | | | met with the other blocks as schematics |
