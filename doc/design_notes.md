@@ -243,7 +243,7 @@ Short notes on what failed while the first circuit was built, why, and what we c
 
 - **Seen:** with MSP at 0.3u/10u the re-arm came at 0.664 V at tt and 0.561 V at ff_hot, under the 0.6 to 0.8 V aimed at (scratch deck below).
 - **Cause:** MSP carries the hv threshold's spread between the corners, about 0.1 V from tt to ff_hot.
-- **Fix:** MSP is 0.3u/20u. ready_b re-arms at 0.727 V at tt, 0.620 V at ff_hot and 0.794 V at ss_cold, and the start-up release comes 0.02, 0.13 and 0.35 us later than with 0.3u/10u. The low-range dip of the stress bench reaches 0.757 V at tt and 0.678 V at ff_hot, so ready_b stays low through it there. At ss_cold the dip reaches the trip, ready_b re-arms at 0.808 V and releases again at 0.875 V on the way back, and pgood still returns at 0.920 V (replay at ss_cold). The high-range fade of the stress bench now takes the rail only to 0.81 V at tt and 0.74 V at ff_hot, so the re-arm is read on the scratch deck and not in a sign-off run.
+- **Fix:** MSP is 0.3u/20u. ready_b re-arms at 0.727 V at tt, 0.621 V at ff_hot and 0.794 V at ss_cold, and the start-up release comes 0.02, 0.06 and 0.35 us later than with 0.3u/10u. The low-range dip of the stress bench reaches 0.757 V at tt and 0.678 V at ff_hot, so ready_b stays low through it there. At ss_cold the dip reaches the trip, ready_b re-arms at 0.808 V and releases again at 0.875 V on the way back, and pgood still returns at 0.920 V (replay at ss_cold). The high-range fade of the stress bench now takes the rail only to 0.81 V at tt and 0.74 V at ff_hot, so the re-arm is read on the scratch deck and not in a sign-off run.
 
 The scratch decks above are not kept in the project. The replay runs the reference, divider, OTA, shunt and comparator schematics on an ideal rail that repeats the rail of a stress run on the extracted core, and it reproduced pgood_rise and pgood_fall at tt within 8 and 1 mV of the stress bench. The re-arm deck runs the same blocks on a rail that rises to 1.0 V in 10 us, falls at 0.055 V/us to 0.3 V and returns at 0.35 V/us, and reads the rail where ready_b passes half of it.
 
