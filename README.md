@@ -29,7 +29,7 @@ The switches run in weak inversion, where the slow corner at 0 C sets their size
 
 The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low, the OTA's tail is cut, and the comparator's state is reset.
 
-A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against vref and drives pgood.
+A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against vref and drives pgood. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a fast rail and pgood returns inside its window when the rail comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
 
 Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spice, wires them by hand. The rectifier core is drawn by layout/rectifier_core.tcl, a Magic script that places the kit's device generators and draws every wire itself: the CCR pairs common-centroid, LCPp and LCPn mirror images about the CCR, each pump a 5 x 5 array of MIM units with its PMOS capacitor beside it. Every row runs the core extracted by Magic, with its parallel fingers merged by layout/merge_fingers.py into one device each so that it simulates as fast as the schematic.
 
@@ -37,7 +37,7 @@ Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spic
 
 ## Results
 
-Every figure below comes from the drawn core, extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives). The startup, onset and loadstep figures come from `signoff run signoff/beiloft.toml` at commit fceebc6, whose stress and loop runs were cut off by their time-outs on a loaded machine. The settle and mismatch figures come from .ci/run in a clean clone of 7c18124, which lengthened the settle run, stopped after 15 of the 30 samples. The stress and loop figures come from `signoff sim signoff/beiloft.toml stress loop` at commit 7c18124, whose benches are those of the final sources. The core's own configuration, `signoff run signoff/rectifier_core.toml`, passed DRC, LVS, pex and its planted fault.
+Every figure below comes from the drawn core, extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives). The startup, onset and loadstep figures come from `signoff run signoff/beiloft.toml` at commit fceebc6, whose stress and loop runs were cut off by their time-outs on a loaded machine. The settle and mismatch figures come from .ci/run in a clean clone of 7c18124, which lengthened the settle run, stopped after 15 of the 30 samples. The stress and loop figures come from `signoff sim signoff/beiloft.toml stress loop` at commit 7c18124, whose benches are those of the final sources. The core's own configuration, `signoff run signoff/rectifier_core.toml`, passed DRC, LVS, pex and its planted fault. After the OTA, comparator, sense tap and rail sense changes described in doc/design_notes.md, `signoff sim signoff/beiloft.toml` gave the pgood_rise, pgood_fall and start-up rows at every corner and the loop rows at tt and ss_cold. The loop figures at ff_hot are still those of 7c18124. The loadstep bench at tt then printed no deviation, because the rail had not settled before the step (signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -49,16 +49,16 @@ Every figure below comes from the drawn core, extracted by Magic with its finger
 | rail_mismatch: samples at tt (V) | 0.90 to 1.10 | 1.009 to 1.022 over 15 samples | | | 30 samples in CI |
 | load_step: deviation (mV) | at most 50 | 36.4 | 32.3 | 39.0 | met; carrier ripple 64, 58 and 66 mV peak to peak |
 | lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.457 | 1.399 | 1.410 | met |
-| startup_time: t95 at 350 mV (us) | at most 30 | 4.0 | 23.7 | 2.6 | met |
-| reference_startup (us) | at most 30 | 6.8 | 27.6 | 4.4 | met |
-| start-up rail peak, vpeak_v (V) | printed | 1.107 | 1.112 | 1.122 | |
-| quiescent (nA) | at most 500 | 463 | 391 | 446 | met at tt |
-| loop_stability: phase margin, light and heavy (deg) | at least 45 | 74.1, 82.4 | 49.6, 82.3 | 82.5, 85.0 | met |
+| startup_time: t95 at 350 mV (us) | at most 30 | 4.5 | 23.8 | 3.4 | met |
+| reference_startup (us) | at most 30 | 6.0 | 23.5 | 3.9 | met |
+| start-up rail peak, vpeak_v (V) | printed | 1.097 | 1.123 | 1.073 | |
+| quiescent (nA) | at most 500 | 457 | 387 | 443 | met at tt |
+| loop_stability: phase margin, light and heavy (deg) | at least 45 | 86.5, 88.8 | 77.0, 88.9 | 82.5, 85.0 | met |
 | model_agreement (mV) | at most 20 | | | | model not built |
 | clamp_peak: rail peak, high range (V) | at most 1.40 | 1.437 | 1.360 | 1.395 | missed at tt (project row) |
-| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.096 | 1.016 | 1.078 | met (project row) |
-| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.800 | 0.818 | 0.751 | met (project row) |
-| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 1.150 | 1.011 | 1.155 | missed (project row) |
+| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.086 | 1.000 | 1.053 | met (project row) |
+| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.826 | 0.840 | 0.779 | met (project row) |
+| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.952 | 0.920 | 0.963 | met (project row) |
 | core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 269.4 | | | met with the other blocks as schematics |
 
 The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 455,320 um2 (614 x 741 um), of which the eight pumps hold 174,050 um2 of MIM. Its input capacitance is 17.0 pF at tt and 350 mV (benches/char/core.sp on the extracted netlist, 17.4 pF on the schematic), and the tuning capacitor in benches/coil.inc follows it. The core alone at 350 mV carries 48.6 uA at 0 V and 31.4 uA at 1.05 V at tt, and 13.6 and 10.0 uA at ss_cold (same bench, extracted), against the 5.6 uA of the onset point.
