@@ -34,15 +34,15 @@ N -200 -250 40 -250 {}
 N 40 -350 980 -350 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=M6
 l=4u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l9 sig_type=std_logic lab=vdd}
-T {tail equal to ibias, 30 nA: more gm
-takes the light point's phase margin} 520 -345 0 0 0.2 0.2 {}
+T {tail at 1.5 x ibias, 45 nA: 30 nA left
+the loadstep rail still settling} 520 -345 0 0 0.2 0.2 {}
 N 480 -330 480 -400 {}
 N 440 -300 440 -350 {}
 N 480 -270 480 -230 {}
