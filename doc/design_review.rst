@@ -210,5 +210,6 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
    * - V9
      - No schematic had a wire, and the core's was written by a generator.
      - low
-     - The generator is gone; the core, comparator and OTA are drawn by hand.
-     - Reading. reference.sch, shunt.sch and divider.sch are still label grids.
+     - The generator is gone; the core, comparator, OTA, reference, divider
+       and output_cap are drawn by hand with wires.
+     - Reading. shunt.sch is still a label grid.
