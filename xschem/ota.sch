@@ -41,8 +41,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l9 sig_type=std_logic lab=vdd}
-T {tail at 1.5 x ibias, 45 nA: 30 nA left
-the loadstep rail still settling} 520 -345 0 0 0.2 0.2 {}
+T {tail at 1.5 x ibias, so the shunt
+gate slews 0.15 V in about 6 us} 520 -345 0 0 0.2 0.2 {}
 N 480 -330 480 -400 {}
 N 440 -300 440 -350 {}
 N 480 -270 480 -230 {}
@@ -66,19 +66,18 @@ N 380 -130 580 -130 {}
 C {devices/lab_pin.sym} 580 -130 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -50 0 0 {name=M1
 l=2u
-w=4u
-ng=1
+w=24u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 -50 0 1 {name=l15 sig_type=std_logic lab=tail}
-T {8 um2, twice the offset minimum: the tail follows fb
-below target and a larger gate pushes the rail's slope into vref} 220 -90 0 0 0.2 0.2 {}
+T {48 um2 for offset} 220 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -50 0 0 {name=M2
 l=2u
-w=4u
-ng=1
+w=24u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -227,14 +227,14 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** in the envelope bench the rail falls from 1.0 V to zero at about 0.03 V/us, and ready_b stays at 0 V all the way down in both ranges at tt and ss_cold (build/signoff/w_cross_envelope_*, extracted core, runs/envelopes.md). On the return ready_b rises with the rail at 0.28 to 0.56 V, as on a first start, so none of these runs hung.
 - **Cause:** the replica node follows the supply down to about 0.55 V and is then left on its 63 fF at 0.39 to 0.57 V while the supply goes to zero. XMI1N, which trips 0.47 to 0.63 V above vss, holds rdy1 low until the rail is too low to carry logic (scratch deck, reference alone on a supply falling at 0.03 V/us, tt and ss_cold, schematic).
 - **Tried:** an lv PMOS from the replica to the rail (0.15/0.5 um, gate, source and n-well on vdd) as a junction clamp. It brought the replica down to 0.10 V (tt) and 0.21 V (ss_cold) by the end of a 47 us off time, but ready_b still did not re-arm on the fall and came back high on the return at the same rail, 0.26 and 0.51 V (same scratch deck). Not kept.
-- **Fix:** none yet. The re-arm needs a detector that works on the rail or the bias current rather than on a charged node against vss. ready_b_rearm stays in signoff/pending.
+- **Fix:** the rail sense described below (MSP, MSN, MRA) works on the rail and not on the replica. It re-arms ready_b at 0.727 V at tt on a rail falling at 0.055 V/us (scratch deck). The envelope records were made before it and have not been run again.
 
 ## A returning carrier overshot the rail in the high range
 
 - **Seen:** in the high-range run of the stress bench the rail peaked at 1.357 V at tt, 2.1 us after the carrier began to come back from its fade, close to the 1.40 V of clamp_peak, with the OTA's tail at 30 nA (signoff sim of stress, tt, extracted core, first round of the resized core's pgood changes).
 - **Cause:** during the fade the rail sat at 0.85 V with ready_b low, and the OTA pulled the shunt gate down to 0.29 V. The returning surplus charged the rail at up to 0.5 V/us, and only C1 moves the gate that fast. With 1 pF against about 0.37 pF of other gate capacitance it passes 0.73 of the rail's step, and the OTA slews the gate at about 20 mV/us. The clamp sensor never conducted, because each 1.07 Mohm rhigh section of its divider carries about 34 fF to the substrate, so the divider reads about 30 % low on a fast edge.
 - **Tried:** C1 at 3 pF, then C1 at 2 pF with the ready_b hold twice as strong. The second met clamp_peak with 1.212, 1.161 and 1.211 V at tt, ss_cold and ff_hot, but a falling rail then dragged the gate down through C1 and halved the loop's slowest pole. The loadstep rail still drifted 9.5 and 27.9 mV before the step at tt and ff_hot, so load_step had no value, and a 45 nA tail left 11.9 mV at ff_hot. C1 stays at 1 pF.
-- **Fix:** none in the shunt. With the final pgood changes (sense tap, comparator, rail sense) the peak is 1.354, 1.285 and 1.330 V at tt, ss_cold and ff_hot (signoff sim of stress, extracted core), inside the row with 46 mV to spare at tt.
+- **Fix:** none in the shunt. With the final circuit (the pgood changes below, the OTA at 45 nA with its 24u/2u pair, output_cap on MOS gates) the peak is 1.392, 1.327 and 1.365 V at tt, ss_cold and ff_hot (signoff sim of stress, extracted core), inside the row with 8 mV to spare at tt.
 
 ## output_cap held MIM beyond the kit's rule
 
@@ -247,7 +247,7 @@ Short notes on what failed while the first circuit was built, why, and what we c
 
 - **Seen:** on the old core, with the rail falling at 0.1 V/us to 0.66 V and coming back at 0.2 V/us, vref swung between 0.437 and 0.576 V at ff_hot, against 0.490 to 0.511 V for the reference alone (scratch deck with the control blocks on an ideal rail).
 - **Cause:** below target, fb and sense sit under vref, so the OTA and comparator tails follow the rail at about half its slope. The gate capacitance of the vref-side devices (48 um2 in the OTA, 56 um2 in the comparator) couples that slope into vref faster than its follower can take it.
-- **Fix:** the OTA pair is 4u/2u (8 um2, twice the offset minimum) and its tail is 30 nA (M6 2u/4u), and the comparator units went to 4u/0.5u. The same deck then gave 0.464 to 0.538 V.
+- **Fix:** the OTA pair is 4u/2u (8 um2, twice the offset minimum) and its tail is 30 nA (M6 2u/4u), and the comparator units went to 4u/0.5u. The same deck then gave 0.464 to 0.538 V. The OTA part was undone later (see the load step below), and the comparator kept its smaller units.
 
 ## ready_b re-armed through its release path
 
@@ -279,5 +279,11 @@ The scratch decks above are not kept in the project. The replay runs the referen
 ## The load step found the rail still drifting
 
 - **Seen:** after the changes above the loadstep bench at tt printed no dev_mv, because the rail moved 2.7 mV between 30 to 35 us and its settled window, against the 1 mV the bench allows. It printed 5.4 mV of droop and 64.2 mV of ripple (w_pgood_f_loadstep_tt, extracted core).
-- **Cause:** not read yet. The comparator, the sense tap and the rail sense do not act in regulation, so the 30 nA OTA tail, which slows the loop's settling at the light point, is the first suspect.
-- **Fix:** none yet. The row stands in signoff/pending.
+- **Cause:** the OTA's 4u/2u input pair. With it, and with the tail back at 45 nA, the rail still moved 1.35 and 3.22 mV before the step at tt and ff_hot (signoff sim of loadstep, extracted core). A hand run at ff_hot showed fb minus vref following the envelope as the amplitude control settled, 4.1 mV at 30 us and 3.1 mV at 42.5 us with the gate moving 0.9 mV, so the loop had little gain left at that point. With the earlier 24u/2u ng=4 pair the same run held fb minus vref at 12.6 mV from 20 us on.
+- **Fix:** the OTA is back at its earlier sizes (tail 45 nA, pair 24u/2u ng=4). load_step is then 32.4, 30.7 and 32.3 mV at tt, ss_cold and ff_hot, but the rail at ff_hot still moved 0.995 mV between the bench's windows, so the steps now come 10 us later (at 55 and 70 us) to leave the drift check some margin. The cost is pgood_rise at ff_hot (next note).
+
+## pgood_rise at ff_hot with the larger OTA pair
+
+- **Seen:** with the OTA back at 24u/2u ng=4, pgood returns at 0.966, 0.923 and 0.993 V after the low-range dip at tt, ss_cold and ff_hot, so ff_hot misses the 0.97 V limit (signoff sim of stress, extracted core).
+- **Cause:** the pair's 48 um2 of gate on vref couples the rail's return into vref again, as in the note on the inputs above.
+- **Attempts:** the first comparator on the resized core gave 1.155 V at ff_hot. The sense-tap lead, the faster comparator and the rail sense with the 8 um2 OTA pair gave 0.963 V, but the loop then lost the gain that the load step needs. With the 48 um2 pair the figure is 0.993 V. The row stays in signoff/pending. A vref buffer for the OTA, or an OTA pair whose drains do not swing with the rail, would separate the two needs.
