@@ -125,9 +125,10 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - medium
      - Project rows: pgood rises between 0.90 and 0.97 V and falls between
        0.75 and 0.88 V, both measured in a 20 us fade.
-     - stress, rows pgood_rise and pgood_fall on the low-range dip. Met:
-       pgood falls at 0.826, 0.840 and 0.779 V and rises at 0.952, 0.920 and
-       0.963 V at tt, ss_cold and ff_hot.
+     - stress, rows pgood_rise and pgood_fall on the low-range dip. pgood
+       falls at 0.828, 0.841 and 0.781 V and rises at 0.966, 0.923 and
+       0.993 V at tt, ss_cold and ff_hot, so the rise at ff_hot is still
+       open (signoff/pending).
    * - S4
      - A fixed 0.5 uA step is lost in the ripple at the heavy point and can
        turn the shunt off at the light point.

@@ -29,7 +29,7 @@ The switches run in weak inversion, where the slow corner at 0 C sets their size
 
 The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low, the OTA's tail is cut, and the comparator's state is reset.
 
-A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against vref and drives pgood. The rail's reservoir, output_cap, is 25 units of 200/10 um sg13_hv NMOS gate, about 200 pF at 1.0 V, and holds no MIM, because the core's pumps take nearly all the MIM area that the kit allows a chip. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a fast rail and pgood returns inside its window when the rail comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
+A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against vref and drives pgood. The rail's reservoir, output_cap, is 25 units of 200/10 um sg13_hv NMOS gate, about 200 pF at 1.0 V, and holds no MIM, because the core's pumps take nearly all the MIM area that the kit allows a chip. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a rail that comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
 
 Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spice, wires them by hand. The rectifier core is drawn by layout/rectifier_core.tcl, a Magic script that places the kit's device generators and draws every wire itself: the CCR pairs common-centroid, LCPp and LCPn mirror images about the CCR, each pump a 5 x 5 array of MIM units with its PMOS capacitor beside it. Every row runs the core extracted by Magic, with its parallel fingers merged by layout/merge_fingers.py into one device each so that it simulates as fast as the schematic.
 
