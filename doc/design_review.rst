@@ -205,9 +205,12 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
    * - V8
      - CI took 68 minutes and about 7 core-hours on 8 cores.
      - high
-     - Shorter runs where a row needs no start from 0 V, a faster bench-side
-       amplitude control, an onset search that ends on a settled hold.
-     - Run times in README.md.
+     - Shorter runs where a row needs no start from 0 V, solver tolerances
+       that stop rejected time points, parallel schematic units simulated as
+       one device, a shorter loop lead-in, a faster onset descent, and the
+       two configurations side by side.
+     - .ci/run at 218ed21: 1,796 s and 3.0 core-hours (run times in
+       README.md). The 30 minutes are met with 4 s to spare.
    * - V9
      - No schematic had a wire, and the core's was written by a generator.
      - low

@@ -37,33 +37,35 @@ Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spic
 
 ## Results
 
-Every figure below comes from the drawn core, extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives). The startup, onset and loadstep figures come from `signoff run signoff/beiloft.toml` at commit fceebc6, whose stress and loop runs were cut off by their time-outs on a loaded machine. The settle and mismatch figures come from .ci/run in a clean clone of 7c18124, which lengthened the settle run, stopped after 15 of the 30 samples. The stress and loop figures come from `signoff sim signoff/beiloft.toml stress loop` at commit 7c18124, whose benches are those of the final sources. The core's own configuration, `signoff run signoff/rectifier_core.toml`, passed DRC, LVS, pex and its planted fault. After the OTA, comparator, sense tap and rail sense changes described in doc/design_notes.md, `signoff sim signoff/beiloft.toml` gave the pgood_rise, pgood_fall and start-up rows at every corner and the loop rows at tt and ss_cold. The loop figures at ff_hot are still those of 7c18124. The loadstep bench at tt then printed no deviation, because the rail had not settled before the step (signoff/pending).
+Every figure below comes from `bash .ci/run` on a clean clone of commit 218ed21 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 269.4 | 329.5 | 256.1 | met |
-| start amplitude from a dead rail, start_mv (mV) | printed | 260.5 | 345.6 | 208.0 | |
-| efficiency at the onset (%) | at least 12 (stretch 20) | 60.2 | 52.9 | 31.8 | met at tt, stretch met |
+| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 269.8 | 329.1 | 256.0 | met |
+| start amplitude from a dead rail, start_mv (mV) | printed | 254.3 | 338.5 | 207.5 | |
+| efficiency at the onset (%) | at least 12 (stretch 20) | 60.6 | 53.2 | 31.8 | met at tt, stretch met |
 | rail_low: settled rail, low range at 350 mV (V) | 0.90 to 1.10 | 1.001 | 1.000 | 1.005 | met |
-| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.016 | 1.012 | 1.029 | met |
-| rail_mismatch: samples at tt (V) | 0.90 to 1.10 | 1.009 to 1.022 over 15 samples | | | 30 samples in CI |
-| load_step: deviation (mV) | at most 50 | 36.4 | 32.3 | 39.0 | met; carrier ripple 64, 58 and 66 mV peak to peak |
-| lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.457 | 1.399 | 1.410 | met |
-| startup_time: t95 at 350 mV (us) | at most 30 | 4.5 | 23.8 | 3.4 | met |
-| reference_startup (us) | at most 30 | 6.0 | 23.5 | 3.9 | met |
-| start-up rail peak, vpeak_v (V) | printed | 1.097 | 1.123 | 1.073 | |
-| quiescent (nA) | at most 500 | 457 | 387 | 443 | met at tt |
-| loop_stability: phase margin, light and heavy (deg) | at least 45 | 86.5, 88.8 | 77.0, 88.9 | 82.5, 85.0 | met |
+| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.016 | 1.012 | 1.028 | met |
+| rail_mismatch: 30 samples at tt, mean and 3 sigma (V) | 0.90 to 1.10 | 1.016, 1.001 to 1.031 | | | met |
+| load_step: deviation (mV) | at most 50 | 32.3 | 30.6 | 32.1 | met; carrier ripple 56, 56 and 55 mV peak to peak |
+| lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.420 | 1.367 | 1.388 | met |
+| startup_time: t95 at 350 mV (us) | at most 30 | 3.8 | 18.8 | 3.0 | met |
+| reference_startup (us) | at most 30 | 5.4 | 18.2 | 3.7 | met |
+| start-up rail peak, vpeak_v (V) | printed | 1.104 | 1.104 | 1.076 | |
+| quiescent (nA) | at most 500 | 469 | 398 | 451 | met at tt |
+| loop_stability: phase margin, light and heavy (deg) | at least 45 | 83.0, 86.9 | 68.2, 87.1 | 85.2, 87.1 | met |
 | model_agreement (mV) | at most 20 | | | | model not built |
-| clamp_peak: rail peak, high range (V) | at most 1.40 | 1.437 | 1.360 | 1.395 | missed at tt (project row) |
-| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.086 | 1.000 | 1.053 | met (project row) |
-| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.826 | 0.840 | 0.779 | met (project row) |
-| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.952 | 0.920 | 0.963 | met (project row) |
-| core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 269.4 | | | met with the other blocks as schematics |
+| clamp_peak: rail peak, high range (V) | at most 1.40 | 1.392 | 1.326 | 1.365 | met (project row) |
+| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.090 | 0.996 | 1.057 | met (project row) |
+| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.828 | 0.841 | 0.781 | met (project row) |
+| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.966 | 0.923 | 0.993 | missed at ff_hot (project row) |
+| core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 269.8 | | | met with the other blocks as schematics |
+
+The planted faults were caught in the same run: without its start-up device the reference prints ref_t95_us = 999 at tt and ff_hot and 33.5 us at ss_cold, and the unconnected MIM plate fails LVS. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 14.4 us at ff_hot and 999 at tt and ss_cold, where the rail still moves 1.35 and 1.72 mV in the last 10 us of the run. No row holds it.
 
 The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 455,320 um2 (614 x 741 um), of which the eight pumps hold 174,050 um2 of MIM. Its input capacitance is 17.0 pF at tt and 350 mV (benches/char/core.sp on the extracted netlist, 17.4 pF on the schematic), and the tuning capacitor in benches/coil.inc follows it. The core alone at 350 mV carries 48.6 uA at 0 V and 31.4 uA at 1.05 V at tt, and 13.6 and 10.0 uA at ss_cold (same bench, extracted), against the 5.6 uA of the onset point.
 
-Halving the onset bench's slow-ramp rate moved amp_mv at tt by 0.60 mV (runs/onset_rate.md). The six crossing corners of benches/crossings.toml meet every row that they run except quiescent, a typical-corner row, which is 531 nA at ff_cold (runs/crossings.md). Through a 300 us carrier rise and a 100 us fade to zero the rail comes back in both ranges at tt and ss_cold, and pgood returns with the rail at 1.07 to 1.28 V, above the pgood_rise band as on the stress bench (runs/envelopes.md). Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the review of the plan and of the first circuit and where each finding stands, and doc/design_notes.md the design failures met so far.
+Halving the onset bench's slow-ramp rate moved amp_mv at tt by 0.60 mV (runs/onset_rate.md). The crossing and envelope records were made on the circuit of commit 1496919, before the pgood, OTA and output_cap changes of the table above, and have not been run again. On it, the six crossing corners of benches/crossings.toml met every row that they run except quiescent, a typical-corner row, which was 531 nA at ff_cold (runs/crossings.md). Through a 300 us carrier rise and a 100 us fade to zero the rail came back in both ranges at tt and ss_cold, and pgood returned with the rail at 1.07 to 1.28 V, above the pgood_rise band (runs/envelopes.md). Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the review of the plan and of the first circuit and where each finding stands, and doc/design_notes.md the design failures met so far.
 
 ## Tools and commands
 
@@ -92,17 +94,17 @@ The Python measurement scripts in meas/ need numpy, which `make` installs into b
 
 ## Run times
 
-Simulated time of each bench run, and the wall time of its run at tt in `signoff run signoff/beiloft.toml` at commit fceebc6. That run shared the 8 cores with a second sign-off run, so about 16 simulations ran at once and every wall time is inflated by up to two times. Each run is one ngspice thread, so its wall time is also its core-seconds.
+Wall time of each bench run in `bash .ci/run` on a clean clone of 218ed21 with 8 cores, read from its run folders. Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last, and signoff/rectifier_core.toml runs beside it on one more core.
 
 | Bench | Simulated time | Runs | Wall time at tt (s) | Core-seconds, all runs |
 |---|---|---|---|---|
-| startup | 60 us calibration + 75 us | 3 | 730 | 1,985 |
-| onset | 210 to 300 us, by search | 3 | 1,298 | 4,129 |
-| settle | 40 us (now 50 us) | 33 | 362 | 11,315 |
-| loadstep | 75 us | 3 | 999 | 3,018 |
-| stress | 140 us + 100 us | 3 | over 1,750 | cut off |
-| loop | 4 x 80 us | 3 | over 1,143 | cut off |
-| reference_startup fault | as startup | 3 | | |
-| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 1,052 | 1,052 |
+| startup | 60 us calibration + 75 us | 3 | 267 | 797 |
+| onset | about 300 us, by search | 3 | 431 | 1,434 |
+| settle | 50 us | 33 | 120 | 3,971 |
+| loadstep | 85 us | 3 | 186 | 588 |
+| stress | 140 us + 100 us | 3 | 477 | 1,430 |
+| loop | 4 x 65 us | 3 | 506 | 1,540 |
+| reference_startup fault | as startup | 3 | 187 | 559 |
+| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 555 | 555 |
 
-The whole of CI is over its budget of 30 minutes on 8 cores and 3.5 core-hours: the runs above add up to about 27,000 core-seconds as measured, and perhaps 14,000 to 18,000 on an unloaded machine, which is still about 4 core-hours. The 30 mismatch samples of settle are the largest share. The item stays in signoff/pending.
+The simulations add up to 10,874 core-seconds (3.0 core-hours) against the budget of 3.5, and the whole of CI took 1,796 s against 30 minutes, which leaves only 4 s. On a machine with 2 cores the same runs take about 5,400 s. The spec check took 1,446 s and the fault's three start-up runs 220 s after it, so the wall time rests on the stress and loop runs, which start last.
