@@ -209,8 +209,10 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
        that stop rejected time points, parallel schematic units simulated as
        one device, a shorter loop lead-in, a faster onset descent, and the
        two configurations side by side.
-     - .ci/run at 218ed21: 1,796 s and 3.0 core-hours (run times in
-       README.md). The 30 minutes are met with 4 s to spare.
+     - .ci/run at 218ed21: 1,796 s and 3.0 core-hours; at b49f21d, with the
+       same figures, 2,380 s and 3.9 core-hours on a slower run (README.md,
+       run times). Open: the budget holds only on a fast run
+       (signoff/pending).
    * - V9
      - No schematic had a wire, and the core's was written by a generator.
      - low

@@ -107,4 +107,4 @@ Wall time of each bench run in `bash .ci/run` on a clean clone of 218ed21 with 8
 | reference_startup fault | as startup | 3 | 187 | 559 |
 | core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 555 | 555 |
 
-The simulations add up to 10,874 core-seconds (3.0 core-hours) against the budget of 3.5, and the whole of CI took 1,796 s against 30 minutes, which leaves only 4 s. On a machine with 2 cores the same runs take about 5,400 s. The spec check took 1,446 s and the fault's three start-up runs 220 s after it, so the wall time rests on the stress and loop runs, which start last.
+The simulations add up to 10,874 core-seconds (3.0 core-hours) against the budget of 3.5, and the whole of CI took 1,796 s against 30 minutes, which leaves only 4 s. The spec check took 1,446 s and the fault's three start-up runs 220 s after it, so the wall time rests on the stress and loop runs, which start last. The next clean clone, of b49f21d, gave every figure the same but ran about a quarter slower on the same machine: 13,943 core-seconds (3.9 core-hours) and 2,380 s, with the spec check at 1,849 s and the fault at 423 s. The budget therefore holds only on a fast run, and ci_budget stays in signoff/pending. On a machine with 2 cores the runs take about 5,400 to 7,000 s.
