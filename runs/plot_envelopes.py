@@ -9,6 +9,7 @@ if __package__ in (None, ""):
     sys.path[0] = str(Path(__file__).resolve().parents[1])
 
 from meas import wave
+from meas.startup import START_FRACTION as FRACTION, logic
 
 # ENVELOPE TIMING OF benches/envelope.sp
 HOLD = (350e-6, 355e-6)
@@ -16,8 +17,6 @@ FADE_START = 360e-6
 RETURN_START = 470e-6
 RETURN_END = 480e-6
 END = 560e-6
-LOGIC_FLOOR = 0.3       # pgood and ready_b carry no logic level until the rail first reaches this
-FRACTION = 0.95
 BINS = 1400
 
 
@@ -59,10 +58,6 @@ def printed(log):
 
 
 # EVENTS
-
-def logic(signal, vout):
-    return np.where(np.maximum.accumulate(vout) >= LOGIC_FLOOR, signal - 0.5 * vout, -1.0)
-
 
 def first_after(times, start, stop=np.inf):
     later = times[(times >= start) & (times < stop)]
