@@ -4,7 +4,9 @@
 * amplitude estimate is a peak detector on |v(rfp,rfn)| that decays over
 * 10 us, because the core clips the carrier and its RMS would set the peak
 * 4 % low in the high range. The loop settles in about 10 us. v(envfix) adds
-* a fixed envelope for runs with the loop off.
+* a fixed envelope for runs with the loop off. v(agcon) also sets the
+* integrator's speed: 1 in the low range, 3 in the high range, where the emf
+* gives about a third of the amplitude per volt, and 0 holds the envelope.
 babs rectified 0 v = abs(v(rfp) - v(rfn))
 bcharge 0 peak i = 20m*max(v(rectified) - v(peak), 0)
 cpeak peak 0 2p

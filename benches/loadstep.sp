@@ -4,33 +4,34 @@
 .include $ROOT/benches/agc.inc
 
 * AMPLITUDE CONTROL
-* The emf envelope is held from 50 us on, so the steps see a fixed emf.
+* The emf envelope is held from 35 us on, so the steps see a fixed emf. The
+* amplitude control runs at its high-range speed, as in the settle bench.
 vampset ampset 0 dc {amp_high}
-vagcon agcon 0 pwl(0 0 10n 1 50u 1 50.01u 0)
+vagcon agcon 0 pwl(0 0 10n 3 35u 3 35.01u 0)
 venvfix envfix 0 dc 0
 vfade fade 0 dc 1
 
 * DUT, HIGH-RANGE STRAP AND STEPPED LOAD
-* The load falls to 0 at 55 us and comes back at 70 us, with 100 ns edges.
-* The rail starts charged to 1.0 V, as in the settle bench.
+* The load falls to 0 at 40 us and comes back at 55 us, with 100 ns edges.
+* The rail and the shunt gate start as in the settle bench.
 xdut rfp rfn vout vout pgood 0 beiloft
-vstep step 0 pwl(0 1 55u 1 55.1u 0 70u 0 70.1u 1)
+vstep step 0 pwl(0 1 40u 1 40.1u 0 55u 0 55.1u 1)
 bload vout 0 i = {iload}*v(step)*tanh(v(vout)/0.05)
-.ic v(vout)=1.0
+.ic v(vout)=1.0 v(xdut.gate)=0.665
 
 .control
 set num_threads=1
 option method=gear
 save v(vout) v(rfp) v(rfn)
-tran 2n 85u
+tran 2n 70u
 let vin = v(rfp) - v(rfn)
-meas tran amp_end max vin from=54u to=55u
-meas tran settled avg v(vout) from=50u to=55u
-meas tran drift_early avg v(vout) from=40u to=45u
-meas tran ripple_hi max v(vout) from=50u to=55u
-meas tran ripple_lo min v(vout) from=50u to=55u
-meas tran rail_max max v(vout) from=55u to=85u
-meas tran rail_min min v(vout) from=55u to=85u
+meas tran amp_end max vin from=39u to=40u
+meas tran settled avg v(vout) from=35u to=40u
+meas tran drift_early avg v(vout) from=25u to=30u
+meas tran ripple_hi max v(vout) from=35u to=40u
+meas tran ripple_lo min v(vout) from=35u to=40u
+meas tran rail_max max v(vout) from=40u to=70u
+meas tran rail_min min v(vout) from=40u to=70u
 let amp_mv = amp_end*1000
 let ripple_mv = (ripple_hi - ripple_lo)*1000
 let dip_mv = (settled - rail_min)*1000
