@@ -11,7 +11,7 @@ JOBS ?= 2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIMULATED := $(filter-out build/sim/rectifier_core.spice,$(CELLS:%=build/sim/%.spice))
 
-.PHONY: all setup netlist layout extract layout-image check-wells startup efficiency onset onset-rate crossings envelopes envelope-plots test unit signoff pending clean
+.PHONY: all setup netlist layout extract layout-image check-wells check-mim startup efficiency onset onset-rate crossings envelopes envelope-plots test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -72,6 +72,12 @@ check-wells: build/layout/rectifier_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_wells.tcl > build/layout/wells.log 2>&1 || true
 	@grep -E '^(deep n-well|PASS|FAIL)' build/layout/wells.log; grep -q '^PASS' build/layout/wells.log
 
+# The kit's rule MIM.gR allows 174,800 um2 of MIM a chip. Only the core is drawn, so the whole IP is
+# summed from its schematics.
+check-mim: netlist
+	$(PYTHON) meas/mim.py --max 174800 --netlist benches/startup.sp --netlist cir/beiloft.spice \
+	    --netlist build/xschem/rectifier_core.spice $(SIMULATED:%=--netlist %)
+
 # Magic's extraction lists every finger and MIM unit apart. Merged, the core
 # simulates as fast as its schematic.
 extract: build/extracted/rectifier_core_merged.spice
@@ -123,7 +129,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole of beiloft. It gets one core beside beiloft's.
 CORES ?= $(shell nproc)
 
-test: netlist layout check-wells extract unit pending
+test: netlist layout check-wells check-mim extract unit pending
 	@mkdir -p build/ci && rm -f build/ci/*.status build/ci/*.log
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -2,7 +2,7 @@
 set levels 2                                    ;# levels in each ladder
 set switch_n {model sg13_lv_nmos finger 7.5 l 0.5 fingers 20}    ;# 150 um; an even count for A B B A
 set switch_p {model sg13_lv_pmos finger 10 l 0.25 fingers 180}
-set pump {unit 29.5 nx 5 ny 5}                 ;# 21,756 um2 a pump, 174,050 um2 for all eight
+set pump {unit 29.2 nx 5 ny 5}                 ;# 21,316 um2 a pump, 170,528 um2 for all eight
 set pump_mos {model sg13_lv_pmos finger 10 l 10 fingers 60 cells 10}    ;# MOS capacitor beside each pump
 set bypass_p {model sg13_lv_pmos finger 5 l 0.5 fingers 4}
 set bypass_n {model sg13_lv_nmos finger 5 l 2 fingers 2}

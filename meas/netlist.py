@@ -5,7 +5,8 @@ from meas.wave import MeasureError, resolve
 
 LV_MODEL = re.compile(r"^sg13_lv_(rf_?)?[np]mos$")
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(rf_?)?[np]mos$")
-TERMINALS = {"rhigh": "pmb", "rppd": "pmb", "rsil": "pmb"}     # resistors: plus, minus, body
+TERMINALS = {"rhigh": "pmb", "rppd": "pmb", "rsil": "pmb",     # resistors: plus, minus, body
+             "cap_cmim": "pm"}
 GROUND = {"0", "gnd"}
 
 # Kit subcircuits that are taken as leaves. The sg13_lv MOS are leaves too, and every other
@@ -26,6 +27,7 @@ class Instance:
     nodes: list
     model: str
     origin: str
+    parameters: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -41,6 +43,7 @@ class Device:
     path: str
     model: str
     nets: dict          # terminal letter to flattened net name
+    parameters: dict = field(default_factory=dict)
 
 
 class Netlist:
@@ -125,7 +128,7 @@ class Netlist:
                 if len(nets) != len(terminals):
                     raise MeasureError(f"{item.origin}: {item.name} has {len(nets)} nodes, "
                                        f"a {item.model} needs {' '.join(terminals)}")
-                found.append(Device(path, item.model, dict(zip(terminals, nets))))
+                found.append(Device(path, item.model, dict(zip(terminals, nets)), item.parameters))
                 continue
             if item.name[0] == "m" or MOS_MODEL.match(item.model):
                 continue
@@ -207,4 +210,23 @@ def instance(words, origin):
         body.append(word)
     if len(body) < 2:
         raise MeasureError(f"{origin}: instance '{words[0]}' lacks nodes or a model")
-    return Instance(words[0], body[:-1], body[-1], origin)
+    parameters = {}
+    for word in words[len(body) + 1:]:
+        name, _, text = word.partition("=")
+        if name != "params:":
+            parameters[name] = text
+    return Instance(words[0], body[:-1], body[-1], origin, parameters)
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$")
+
+
+def number(text, origin):
+    """A SPICE number with its scale suffix, such as 29.2u."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise MeasureError(f"{origin}: {text!r} is not a number")
+    scale = SUFFIX[match.group(2)] if match.group(2) else 1.0
+    return float(match.group(1)) * scale

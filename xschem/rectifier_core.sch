@@ -182,9 +182,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 1 {name=MPP2A w=1800u l=0.25u ng=180 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -800 0 0 {name=MPP2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 -800 0 1 {name=l1 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 290 -800 0 0 {name=l2 sig_type=std_logic lab=pu2}
-C {sg13g2_pr/cap_cmim.sym} -150 -730 1 0 {name=CP2U model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -730 1 0 {name=CP2U model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
 C {lab_wire.sym} 20 -730 0 0 {name=l3 sig_type=std_logic lab=pu2}
-C {sg13g2_pr/cap_cmim.sym} 520 -730 3 0 {name=CP2W model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -730 3 0 {name=CP2W model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
 C {lab_wire.sym} 440 -730 0 0 {name=l4 sig_type=std_logic lab=pw2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -360 0 1 {name=MNP1A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MNP1B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -192,9 +192,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 1 {name=MPP1A w=1800u l=0.25u ng=180 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -500 0 0 {name=MPP1B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 -500 0 1 {name=l5 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 290 -500 0 0 {name=l6 sig_type=std_logic lab=pu1}
-C {sg13g2_pr/cap_cmim.sym} -150 -430 1 0 {name=CP1U model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -430 1 0 {name=CP1U model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
 C {lab_wire.sym} 20 -430 0 0 {name=l7 sig_type=std_logic lab=pu1}
-C {sg13g2_pr/cap_cmim.sym} 520 -430 3 0 {name=CP1W model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -430 3 0 {name=CP1W model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
 C {lab_wire.sym} 440 -430 0 0 {name=l8 sig_type=std_logic lab=pw1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 1 {name=MNCA w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -60 0 0 {name=MNCB w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -212,9 +212,9 @@ C {lab_pin.sym} 50 240 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 290 240 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 50 100 0 1 {name=l15 sig_type=std_logic lab=nw1}
 C {lab_pin.sym} 290 100 0 0 {name=l16 sig_type=std_logic lab=nu1}
-C {sg13g2_pr/cap_cmim.sym} -150 170 1 0 {name=CN1U model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 170 1 0 {name=CN1U model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
 C {lab_wire.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=nu1}
-C {sg13g2_pr/cap_cmim.sym} 520 170 3 0 {name=CN1W model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 170 3 0 {name=CN1W model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
 C {lab_wire.sym} 440 170 0 0 {name=l18 sig_type=std_logic lab=nw1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 1 {name=MNN2A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 540 0 0 {name=MNN2B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -222,9 +222,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 1 {name=MPN2A w=1800u l=0.25u ng=180 m=
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=MPN2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 50 400 0 1 {name=l19 sig_type=std_logic lab=nw2}
 C {lab_pin.sym} 290 400 0 0 {name=l20 sig_type=std_logic lab=nu2}
-C {sg13g2_pr/cap_cmim.sym} -150 470 1 0 {name=CN2U model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 470 1 0 {name=CN2U model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
 C {lab_wire.sym} 20 470 0 0 {name=l21 sig_type=std_logic lab=nu2}
-C {sg13g2_pr/cap_cmim.sym} 520 470 3 0 {name=CN2W model=cap_cmim w=29.5u l=29.5u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 470 3 0 {name=CN2W model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
 C {lab_wire.sym} 440 470 0 0 {name=l22 sig_type=std_logic lab=nw2}
 C {lab_pin.sym} 700 -730 0 0 {name=l23 sig_type=std_logic lab=rfn}
 C {iopin.sym} -500 -900 0 1 {name=p4 lab=vout}
@@ -329,14 +329,14 @@ T {own p-well on dp1, no back bias} -285 -672 0 0 0.2 0.2 {}
 T {L = 0.5 um gives 90x the weak-inversion current of 0.13 um at ss, 0 C} 330 -672 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 -812 0 0 0.2 0.2 {}
 T {n-well on its gate for forward body bias while on} 330 -812 0 0 0.2 0.2 {}
-T {32.6 pF, the most MIM that MIM.gR leaves for eight pumps} -285 -718 0 0 0.2 0.2 {}
+T {31.9 pF, so the IP stays within MIM.gR} -285 -718 0 0 0.2 0.2 {}
 T {as CP2U} 400 -718 0 0 0.2 0.2 {}
 T {LCPp level 2} -620 -790 0 0 0.3 0.3 {}
 T {own p-well on cp, no back bias} -285 -372 0 0 0.2 0.2 {}
 T {L = 0.5 um gives 90x the weak-inversion current of 0.13 um at ss, 0 C} 330 -372 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 -512 0 0 0.2 0.2 {}
 T {1800 um sets the start near 320 mV at ss_cold} 330 -512 0 0 0.2 0.2 {}
-T {25 units of 29.5 um, bottom plate on rfp} -285 -418 0 0 0.2 0.2 {}
+T {25 units of 29.2 um, bottom plate on rfp} -285 -418 0 0 0.2 0.2 {}
 T {as CP1U, bottom plate on rfn} 400 -418 0 0 0.2 0.2 {}
 T {LCPp level 1} -620 -490 0 0 0.3 0.3 {}
 T {150/0.5 um as in every level} -285 -72 0 0 0.2 0.2 {}
@@ -348,14 +348,14 @@ T {150/0.5 um as in the CCR} -285 228 0 0 0.2 0.2 {}
 T {body on vss, back bias under 0.5 V} 330 228 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 88 0 0 0.2 0.2 {}
 T {n-well on its gate for forward body bias while on} 330 88 0 0 0.2 0.2 {}
-T {32.6 pF, the most MIM that MIM.gR leaves for eight pumps} -285 182 0 0 0.2 0.2 {}
+T {31.9 pF, so the IP stays within MIM.gR} -285 182 0 0 0.2 0.2 {}
 T {as CN1U} 400 182 0 0 0.2 0.2 {}
 T {LCPn level 1} -620 110 0 0 0.3 0.3 {}
 T {150/0.5 um as in the CCR} -285 528 0 0 0.2 0.2 {}
 T {L = 0.5 um gives 90x the weak-inversion current of 0.13 um at ss, 0 C} 330 528 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 388 0 0 0.2 0.2 {}
 T {1800 um sets the start near 320 mV at ss_cold} 330 388 0 0 0.2 0.2 {}
-T {25 units of 29.5 um, bottom plate on rfp} -285 482 0 0 0.2 0.2 {}
+T {25 units of 29.2 um, bottom plate on rfp} -285 482 0 0 0.2 0.2 {}
 T {as CN2U, bottom plate on rfn} 400 482 0 0 0.2 0.2 {}
 T {LCPn level 2} -620 410 0 0 0.3 0.3 {}
 T {isolated p-well of the level's NMOS pair} 830 -580 0 0 0.2 0.2 {}

@@ -6,9 +6,9 @@ The rail is made inside the block, and every circuit in it runs from that rail. 
 
 ```
  coil --+-- rfp --+----------------------------+
-        |         |  LCPp: three levels        |-- vout ---+--> output_cap (200 pF)
+        |         |  LCPp: two levels          |-- vout ---+--> output_cap (200 pF)
        Ct        CCR                           |           +--> divider --> fb, sense
-        |         |  LCPn: three levels        |-- vss     +--> reference --> vref, ibias, ready_b
+        |         |  LCPn: two levels          |-- vss     +--> reference --> vref, ibias, ready_b
         +-- rfn --+----------------------------+           +--> ota (fb - vref) --> shunt gate
                    range_hi -> inverter -> bypass switches  +--> comparator (sense - vref) --> pgood
 ```
@@ -25,7 +25,7 @@ The rail is made inside the block, and every circuit in it runs from that rail. 
 
 A cross-coupled full-wave rectifier (CCR) sits between two ladders. LCPp is stacked above it and LCPn below it, and each has two levels. A level is a cross-coupled cell: two pump capacitors from rfp and rfn, an NMOS pair that clamps the pumped nodes to the level below, and a PMOS pair that peak-detects them into the level above. Every switch has its gate on the antiphase node of its own level, so it turns on with the full amplitude of overdrive and off at zero.
 
-The switches run in weak inversion, where the slow corner at 0 C sets their size. The NMOS are 150/0.5 um, because at ss and 0 C a minimum-length lv NMOS carries about 90 times less current. The PMOS are 1800/0.25 um in fingers of 10 um, since the kit's lv PMOS loses its weak-inversion current in wider fingers, and each sits in its own n-well tied to its own gate, which gives it forward body bias while it conducts. The LCPp NMOS sit in isolated p-wells (the kit's isolbox) tied to their level's lower rail, because on the substrate their back bias would starve them. Each pump is 32.6 pF of cap_cmim, the most that the kit's MIM area rule (MIM.gR, 174,800 um2 a chip) leaves for eight pumps, with a 600/10 um lv PMOS capacitor beside it. In the high range, one PMOS switch shorts the outer LCPp level and one long-channel NMOS shorts the outer LCPn level, driven from range_hi through an inverter on vout.
+The switches run in weak inversion, where the slow corner at 0 C sets their size. The NMOS are 150/0.5 um, because at ss and 0 C a minimum-length lv NMOS carries about 90 times less current. The PMOS are 1800/0.25 um in fingers of 10 um, since the kit's lv PMOS loses its weak-inversion current in wider fingers, and each sits in its own n-well tied to its own gate, which gives it forward body bias while it conducts. The LCPp NMOS sit in isolated p-wells (the kit's isolbox) tied to their level's lower rail, because on the substrate their back bias would starve them. Each pump is 31.9 pF of cap_cmim (25 units of 29.2 um) with a 600/10 um lv PMOS capacitor beside it. That is the most MIM that leaves the whole IP within the kit's area rule (MIM.gR, 174,800 um2 a chip), which `make check-mim` sums from the schematics. In the high range, one PMOS switch shorts the outer LCPp level and one long-channel NMOS shorts the outer LCPn level, driven from range_hi through an inverter on vout.
 
 The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low, the OTA's tail is cut, and the comparator's state is reset.
 

@@ -242,7 +242,8 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Seen:** the drawn core holds 174,050 um2 of MIM, and output_cap's 74 MIM units added 66,600 um2, where MIM.gR allows 174,800 um2 a chip.
 - **Cause:** output_cap was built as 100 pF of MIM with 80 pF of hv NMOS gate beside it.
 - **Fix:** output_cap is 25 units of 200/10 um sg13_hv NMOS gate (gate on vout, the rest on vss) and holds no MIM. At 1.0 V and 20 MHz it gives 204.3, 196.7 and 212.6 pF at tt, ss_cold and ff_hot, against 182.0, 188.9 and 175.3 pF before, and it takes 123, 109 and 137 pC to charge to 1.0 V, against 149, 154 and 145 pC, so start-up is not slowed (benches/char/output_cap.sp on both versions). It is hv because the rail can reach 1.4 V. An lv gate would take a third of the area, but the same capacitance would leak 2.5 uA at tt and 12 uA at ff_hot through its oxide, and it would carry the rail's full peak as lv stress.
-- **Still open:** the rest of the block holds 3,512 um2 of MIM (C1 and the clamp sensor's C4 to C6 in the shunt, the divider's sense capacitors and the reference's small capacitors), so the whole IP comes to 177,562 um2, 2,762 um2 over MIM.gR (signoff/pending).
+- **Seen next:** the rest of the block holds 3,272 um2 of MIM (C1 and the clamp sensor's C4 to C6 in the shunt, the divider's sense capacitors and the reference's small capacitors), so the whole IP came to 177,322 um2, over MIM.gR.
+- **Fix:** the pump units are 29.2 um instead of 29.5 um, the next size that keeps their corners on the 10 nm grid, so each pump is 31.9 pF instead of 32.6 pF. The core holds 170,528 um2 and the IP 173,800 um2 (make check-mim, which sums every cap_cmim of the schematics against the rule).
 
 ## The OTA and comparator inputs pushed vref around
 
