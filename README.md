@@ -76,7 +76,7 @@ On a fresh machine of this kind, from a clone:
 | Command | What it does |
 |---|---|
 | `make onset` | builds the netlists, draws and extracts the core, and runs the onset bench at typical (`CORNER=ss_cold` for another corner); it prints start_mv, amp_mv and pce_pct |
-| `make test` | everything that CI (`bash .ci/run`) runs: the netlists, the layout and its well check, the extraction, the unit tests, the pending list and `signoff run` on every configuration in signoff/ |
+| `make test` | everything that CI (`bash .ci/run`) runs: the netlists, the layout and its well check, the MIM area of the whole IP, the extraction, the unit tests, the pending list and `signoff run` on every configuration in signoff/ |
 
 Other targets:
 
@@ -84,6 +84,7 @@ Other targets:
 |---|---|
 | `make startup` | the start-up bench alone |
 | `make layout`, `make extract` | the drawn core (build/layout/rectifier_core.gds) and its extraction with merged fingers |
+| `make check-mim` | the MIM area of the whole IP, summed from the schematics, against the kit's 174,800 um2 a chip |
 | `make layout-image` | doc/rectifier_core_layout.png from the GDS |
 | `make onset-rate` | the onset bench with the slow ramp at half rate, for the quasi-static check |
 | `make crossings` | startup and settle at sf and fs at 37 C, ss at 70 C, ff at 0 C and with passives opposite the transistors (benches/crossings.toml) |

@@ -221,6 +221,8 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Fix, first part:** [spice] options add trtol=20 and chgtol=1e-13, which stop most rejected time points. A 10 us slice of the settle run took 63 s against 83 s, and the onset at tt (269.4 mV, start 260.5 mV, efficiency 60.1 against 60.2 %) and the start-up at tt (t95 4.04 us, reference 6.84 against 6.81 us, emf 51.74 against 51.83 mV) kept their figures (signoff sim, tt, extracted core). `make test` runs the two configurations side by side. Listing the longest benches first in signoff/beiloft.toml did not change the order, because signoff starts the runs in the order of the specification's rows.
 - **Fix, second part:** the loop bench holds its envelope from 15 us and steps at 20 us (4 x 65 us in place of 4 x 80 us), with the high-range runs started from an envelope of 0.26 V. The fits gave 73.5 and 82.2 deg at tt and 50.9 and 82.1 deg at ss_cold, against 74.1, 82.4, 49.6 and 82.3 deg before (signoff sim of loop, extracted core). The onset search steps down every 5 us while the shunt carries over 1 uA, which took the run at tt from 326 to 300 us with amp_mv at 269.8 against 269.4 mV.
 - **Fix, third part:** parallel unit devices of the schematic cells are simulated as one multi-finger device (layout/merge_fingers.py on the xschem netlists, 27 fewer MOS instances), which took a 5 us slice of the settle run from 9.95 to 8.50 s. `bash .ci/run` on a clean clone of 218ed21 then took 1,796 s, with 10,874 core-seconds of simulation (3.0 core-hours). The margin on the 30 minutes was 4 s, because signoff starts the stress and loop runs last. The next clean clone (b49f21d, same figures) ran about a quarter slower, 2,380 s and 13,943 core-seconds, so the budget is not yet met with margin and ci_budget stays in signoff/pending. Shorter loop windows after the step, or fewer settle microseconds through a cleaner start, are what is left to try.
+- **Fix, fourth part:** the settle run started with the shunt gate at its operating point without a carrier, 0.49 V at tt, and the OTA slewed it to its settled 0.66 V while the high-range amplitude control was still settling, about 25 us each. The bench now starts the gate at 0.665 V, runs the amplitude control three times faster in the high range (v(agcon) at 3, because the emf gives about a third of the low range's amplitude per volt there) and reads the rail every 5 us from 25 us on, stopping once it moves under 0.5 mV in 10 us or at 60 us. It stops at 25 us at tt and in every mismatch sample run so far, and at 40 us at ss_cold and ff_hot, with the rail at 1.0159, 1.0123 and 1.0280 V against 1.0160, 1.0122 and 1.0284 V from the 50 us run (signoff sim of settle, extracted core). The load-step bench starts the same way and steps at 40 and 55 us, 70 us in all instead of 85: load_step 32.3, 30.7 and 31.8 mV at tt, ss_cold and ff_hot, with the rail moving 0.05, 0.35 and 0.40 mV before the step. The loop bench fits 30 us after its step instead of 45 us. Refitting the runs of b49f21d over the shorter window moved the phase margins by at most 0.9 deg (68.2 to 67.3 deg at the light point at ss_cold), and the bench itself gave 67.3 and 87.1 deg at ss_cold.
+- **Tried and dropped, fourth part:** a bench current source of 400 uA into the rail in the operating point, fading over 3 us, found the settled gate at every corner (0.66, 0.75 and 0.57 V at tt, ss_cold and ff_hot), but the faster amplitude control then overshot to 0.345 V of emf and the clamp caught the rail at 1.15 V. An amplitude control whose rate scales with the envelope started too slowly from zero, and the rail sagged to 0.74 V. Looser Newton tolerances saved little: reltol at 2e-3 took 8 % of the iterations away, vntol at 1e-5 and abstol at 1e-11 about 1 % (12 us slices of the settle run at tt).
 - **Tried and dropped:** a 4 ns step limit cut the settle run by only 13 % and moved the emf that holds 700 mV by 6 %, because the bench's peak detector samples the carrier more coarsely. Starting the settle run nearer its end state (an initial envelope, a ramped amplitude, the coil's common mode set to 0.85 V) did not shorten it: the rail still jumps to 1.19 V at tt and 1.33 V at ff_hot in the first microsecond as the core's nodes find their high-range levels, and vref then settles for 30 us, so ff_hot still moved 1.06 mV between 25-30 and 35-40 us.
 
 ## ready_b does not re-arm in a slow fade
