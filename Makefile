@@ -98,7 +98,7 @@ onset efficiency: netlist extract
 
 # RUNS OUTSIDE CI
 onset-rate: netlist extract
-	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER) --at slow_rate=50 --out build/signoff/onset_rate
+	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNER) --at slow_rate=100 --out build/signoff/onset_rate
 
 crossings: netlist extract
 	$(SIGNOFF) sim benches/crossings.toml startup settle --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
@@ -124,20 +124,23 @@ pending:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, because the drawn core's own run is
-# one onset simulation and its layout checks, which would otherwise wait for
-# the whole of beiloft. It gets one core beside beiloft's.
+# The configurations and the unit tests run side by side, because the drawn
+# core's own run is one onset simulation and its layout checks, which would
+# otherwise wait for the whole of beiloft. It gets one core beside beiloft's.
 CORES ?= $(shell nproc)
 
-test: netlist layout check-wells check-mim extract unit pending
+test: netlist layout check-wells check-mim extract setup pending
 	@mkdir -p build/ci && rm -f build/ci/*.status build/ci/*.log
-	@for config in $(CONFIGS); do \
+	@( $(PYTHON) -m pytest -q tests > build/ci/unit.log 2>&1; echo $$? > build/ci/unit.status ) & \
+	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    if [ $$name = beiloft ]; then cores=$(CORES); else cores=1; fi; \
 	    ( $(SIGNOFF) run -j $$cores $$config > build/ci/$$name.log 2>&1; \
 	      echo $$? > build/ci/$$name.status ) & \
 	done; wait
-	@status=0; for config in $(CONFIGS); do \
+	@echo "== unit tests"; cat build/ci/unit.log
+	@status=0; [ "$$(cat build/ci/unit.status)" = 0 ] || status=1; \
+	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; cat build/ci/$$name.log; \
 	    [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \

@@ -36,7 +36,7 @@ set wr_vecnames
 
 * LIGHT POINT: LOW RANGE, FULL LOAD
 save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
-tran 2n 50u
+tran 2n 45u
 meas tran light_shunt avg @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids] from=15u to=20u
 let vin = v(rfp) - v(rfn)
 meas tran light_amp max vin from=19u to=20u
@@ -48,7 +48,7 @@ echo "light_shunt_na = $&light_shunt_na"
 echo "light_amp_mv = $&light_amp_mv"
 alter @vstep[pwl] = [ 0 0 20u 0 20.1u $&light_step ]
 save v(vout)
-tran 2n 50u
+tran 2n 45u
 wrdata step_light.dat v(vout)
 
 * HEAVY POINT: HIGH RANGE, NO LOAD
@@ -59,7 +59,7 @@ alter vampset = $&amp_high_c
 alter venvfix = $&heavy_emf_start_c
 alter @vstep[pwl] = [ 0 0 20u 0 20.1u 0 ]
 save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
-tran 2n 50u
+tran 2n 45u
 meas tran heavy_shunt avg @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids] from=15u to=20u
 let vin = v(rfp) - v(rfn)
 meas tran heavy_amp max vin from=19u to=20u
@@ -71,7 +71,7 @@ echo "heavy_shunt_ua = $&heavy_shunt_ua"
 echo "heavy_amp_mv = $&heavy_amp_mv"
 alter @vstep[pwl] = [ 0 0 20u 0 20.1u $&heavy_step ]
 save v(vout)
-tran 2n 50u
+tran 2n 45u
 wrdata step_heavy.dat v(vout)
 .endc
 .end

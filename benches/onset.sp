@@ -20,8 +20,8 @@
 .param start_from = 0.20
 .param start_to = 0.45
 .param start_rate = 2e3
-.param slow_rate = 100
-.param hold_time = 30u
+.param slow_rate = 200
+.param hold_time = 20u
 .param hold_limit = 150u
 .param run_limit = 1m
 .csparam start_from_c = {start_from}

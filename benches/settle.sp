@@ -4,11 +4,13 @@
 .include $ROOT/benches/agc.inc
 
 * AMPLITUDE CONTROL
-* The amplitude control runs at its high-range speed and settles in about
-* 8 us.
+* The envelope starts at 0.27 V, under the high-range emf at every corner,
+* and the amplitude control adds the rest at its high-range speed. It waits
+* 2 us for the coil to ring up, because an error taken while the carrier
+* builds would wind the integrator up.
 vampset ampset 0 dc {amp_high}
-vagcon agcon 0 pwl(0 0 10n 3)
-venvfix envfix 0 dc 0
+vagcon agcon 0 pwl(0 0 2u 0 2.01u 3)
+venvfix envfix 0 dc 0.27
 vfade fade 0 dc 1
 
 * DUT, HIGH-RANGE STRAP AND LOAD
@@ -26,10 +28,10 @@ option method=gear
 save v(vout) v(rfp) v(rfn) v(env)
 
 * RUN UNTIL SETTLED
-* The rail is read every 5 us from 25 us on, and the run stops once the
+* The rail is read every 5 us from 15 us on, and the run stops once the
 * means over the last 5 us and over 10 to 15 us before differ by under
 * 0.5 mV, or at 60 us.
-stop when time > 25u
+stop when time > 15u
 tran 2n 60u
 let searching = 1
 while searching > 0

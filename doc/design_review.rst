@@ -156,7 +156,7 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
        33.2 %.
      - high
      - The onset bench starts the rail, steps down until the shunt lets go,
-       ramps up at 0.1 mV/us from a live rail and holds the amplitude at the
+       ramps up at 0.2 mV/us from a live rail and holds the amplitude at the
        onset until the rail settles; start_mv is printed apart.
      - tests/test_onset.py (overshooting rail, hold away from the onset,
        unsettled hold, rail that never starts); make onset-rate for the

@@ -222,6 +222,8 @@ Short notes on what failed while the first circuit was built, why, and what we c
 - **Fix, second part:** the loop bench holds its envelope from 15 us and steps at 20 us (4 x 65 us in place of 4 x 80 us), with the high-range runs started from an envelope of 0.26 V. The fits gave 73.5 and 82.2 deg at tt and 50.9 and 82.1 deg at ss_cold, against 74.1, 82.4, 49.6 and 82.3 deg before (signoff sim of loop, extracted core). The onset search steps down every 5 us while the shunt carries over 1 uA, which took the run at tt from 326 to 300 us with amp_mv at 269.8 against 269.4 mV.
 - **Fix, third part:** parallel unit devices of the schematic cells are simulated as one multi-finger device (layout/merge_fingers.py on the xschem netlists, 27 fewer MOS instances), which took a 5 us slice of the settle run from 9.95 to 8.50 s. `bash .ci/run` on a clean clone of 218ed21 then took 1,796 s, with 10,874 core-seconds of simulation (3.0 core-hours). The margin on the 30 minutes was 4 s, because signoff starts the stress and loop runs last. The next clean clone (b49f21d, same figures) ran about a quarter slower, 2,380 s and 13,943 core-seconds, so the budget is not yet met with margin and ci_budget stays in signoff/pending. Shorter loop windows after the step, or fewer settle microseconds through a cleaner start, are what is left to try.
 - **Fix, fourth part:** the settle run started with the shunt gate at its operating point without a carrier, 0.49 V at tt, and the OTA slewed it to its settled 0.66 V while the high-range amplitude control was still settling, about 25 us each. The bench now starts the gate at 0.665 V, runs the amplitude control three times faster in the high range (v(agcon) at 3, because the emf gives about a third of the low range's amplitude per volt there) and reads the rail every 5 us from 25 us on, stopping once it moves under 0.5 mV in 10 us or at 60 us. It stops at 25 us at tt and in every mismatch sample run so far, and at 40 us at ss_cold and ff_hot, with the rail at 1.0159, 1.0123 and 1.0280 V against 1.0160, 1.0122 and 1.0284 V from the 50 us run (signoff sim of settle, extracted core). The load-step bench starts the same way and steps at 40 and 55 us, 70 us in all instead of 85: load_step 32.3, 30.7 and 31.8 mV at tt, ss_cold and ff_hot, with the rail moving 0.05, 0.35 and 0.40 mV before the step. The loop bench fits 30 us after its step instead of 45 us. Refitting the runs of b49f21d over the shorter window moved the phase margins by at most 0.9 deg (68.2 to 67.3 deg at the light point at ss_cold), and the bench itself gave 67.3 and 87.1 deg at ss_cold.
+- **Seen after the fourth part:** `bash .ci/run` on a clean clone of 2c022fa passed in 1,919 s with 11,240 core-seconds of simulation (3.1 core-hours). The runs took 25 to 40 % longer than alone, because beiloft's eight runs shared the cores with the drawn core's onset run and its DRC, and the fault's three start-up runs took 348 s after the spec check with five cores idle.
+- **Fix, fifth part:** the onset bench ramps at 0.2 mV/us (slow_rate = 200 V/s) and holds at least 20 us. At tt amp_mv moved from 270.04 to 271.06 mV, and at ff_hot from 256.29 to 256.61 mV (.ci/run at 2c022fa against signoff sim, extracted core), and the runs ended at 220.6 and 216.5 us instead of 251.6 and 285.5 us. The settle bench starts the envelope at 0.27 V, under the high-range emf at every corner, lets the coil ring up for 2 us before the amplitude control starts, and reads the rail from 15 us on. It now stops at 20 us at tt, with the rail moving 0.012 mV, and at 20 to 30 us in the mismatch samples run so far. The loop bench fits 25 us after its step, which gave 66.4 and 87.1 deg at ss_cold against 67.3 and 87.1 deg over 30 us (signoff sim of loop, extracted core). Halving the onset ramp to 0.1 mV/us moved amp_mv at tt by 1.02 mV (runs/onset_rate.md). The unit tests run beside the two sign-off runs.
 - **Tried and dropped, fourth part:** a bench current source of 400 uA into the rail in the operating point, fading over 3 us, found the settled gate at every corner (0.66, 0.75 and 0.57 V at tt, ss_cold and ff_hot), but the faster amplitude control then overshot to 0.345 V of emf and the clamp caught the rail at 1.15 V. An amplitude control whose rate scales with the envelope started too slowly from zero, and the rail sagged to 0.74 V. Looser Newton tolerances saved little: reltol at 2e-3 took 8 % of the iterations away, vntol at 1e-5 and abstol at 1e-11 about 1 % (12 us slices of the settle run at tt).
 - **Tried and dropped:** a 4 ns step limit cut the settle run by only 13 % and moved the emf that holds 700 mV by 6 %, because the bench's peak detector samples the carrier more coarsely. Starting the settle run nearer its end state (an initial envelope, a ramped amplitude, the coil's common mode set to 0.85 V) did not shorten it: the rail still jumps to 1.19 V at tt and 1.33 V at ff_hot in the first microsecond as the core's nodes find their high-range levels, and vref then settles for 30 us, so ff_hot still moved 1.06 mV between 25-30 and 35-40 us.
 
@@ -291,3 +293,15 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** with the OTA back at 24u/2u ng=4, pgood returns at 0.966, 0.923 and 0.993 V after the low-range dip at tt, ss_cold and ff_hot, so ff_hot misses the 0.97 V limit (signoff sim of stress, extracted core).
 - **Cause:** the pair's 48 um2 of gate on vref couples the rail's return into vref again, as in the note on the inputs above.
 - **Attempts:** the first comparator on the resized core gave 1.155 V at ff_hot. The sense-tap lead, the faster comparator and the rail sense with the 8 um2 OTA pair gave 0.963 V, but the loop then lost the gain that the load step needs. With the 48 um2 pair the figure is 0.993 V. The row stays in signoff/pending. A vref buffer for the OTA, or an OTA pair whose drains do not swing with the rail, would separate the two needs.
+
+## pgood asserts early on a slow carrier rise
+
+- **Seen:** with the carrier rising over 300 us, pgood first rises with the rail at 0.874 V in the low range and 0.883 V in the high range at tt, 1.9 and 8.2 us after ready_b releases the comparator at 0.84 and 0.80 V. At ss_cold it rises at 1.007 and 0.962 V (make envelopes at 3a7cc05, extracted core). On the circuit of commit 1496919 the tt runs gave 0.903 and 0.933 V.
+- **Cause:** not separated yet. The candidates are the comparator's own rising trip point on a slow rail, after its inputs became 2u/0.5u with an lv M7, and vref still short of its final value when ready_b falls.
+- **Fix:** none yet. The case is listed in signoff/pending (pgood_slow_rise). pgood_assert holds on the start-up bench, whose rail rises in a few microseconds.
+
+## A fast high-range start stresses the reference
+
+- **Seen:** a trial of the stress bench with the high-range amplitude control three times faster (v(agcon) at 3, envelope held from 40 us) put 1.774 V across the source and body of xref.xmr3, an lv PMOS, at 0.705 us into the high-range start at tt. Its source node (net4) swings to -1.31 V at the carrier frequency while the rail passes 0.47 V. With the bench's own amplitude control the worst lv stress of the same start is 1.417 V (signoff sim of the trial deck, extracted core, and .ci/run at 2c022fa).
+- **Cause:** not read yet. The carrier builds about three times faster in the trial, and the reference's internal nodes follow it while the rail is still under 0.5 V.
+- **Fix:** none yet. The trial deck was not kept, and the stress bench keeps its amplitude control. The case is listed in signoff/pending (lv_stress_fast_start), because a strongly coupled coil can bring the carrier up faster than the bench does.

@@ -1,10 +1,12 @@
 # Onset at half the slow-ramp rate
 
-The onset bench ramps the amplitude at 0.1 mV/us (slow_rate = 100 V/s) through the onset from a live rail. The quasi-static check runs the same bench at tt with the ramp at half that rate, by `make onset-rate` (`signoff sim signoff/beiloft.toml onset --corner tt --at slow_rate=50`), on the drawn core extracted with merged fingers and the other blocks as schematics.
+The onset bench ramps the amplitude at 0.2 mV/us (slow_rate = 200 V/s) through the onset from a live rail, and holds it there for at least 20 us until the rail settles. The quasi-static check runs the same bench at tt with the ramp at half that rate, by `make onset-rate` (`signoff sim signoff/beiloft.toml onset --corner tt --at slow_rate=100`), on the drawn core extracted with merged fingers and the other blocks as schematics.
 
-| Run | slow_rate | amp_mv | start_mv | pce_pct |
-|---|---|---|---|---|
-| `signoff sim signoff/beiloft.toml onset --corner tt` | 0.1 mV/us | 269.81 | 260.5 | 60.12 |
-| `make onset-rate` | 0.05 mV/us | 269.20 | 260.5 | 61.55 |
+| Run | slow_rate | amp_mv | start_mv | pce_pct | onset found at |
+|---|---|---|---|---|---|
+| `signoff sim signoff/beiloft.toml onset --corner tt` | 0.2 mV/us | 271.06 | 254.54 | 57.13 | 158.6 us |
+| `make onset-rate` | 0.1 mV/us | 270.04 | 254.54 | 60.54 | 195.7 us |
 
-Halving the rate moved amp_mv by 0.60 mV, under the 2 mV that the bench definition allows. start_mv is read on the 2 mV/us start ramp, which both runs share. Both runs are from the sources of commit ab347da (the onset search with fast steps down while the shunt carries over 1 uA). The check at the earlier search (269.41 against 268.81 mV, commit fceebc6) moved amp_mv by 0.60 mV.
+Halving the rate moved amp_mv by 1.02 mV, under the 2 mV that the bench definition allows. start_mv is read on the 2 mV/us start ramp, which both runs share. The efficiency is taken in the hold at the amplitude where the shunt first passed 100 nA. The faster ramp finds that amplitude 1 mV higher, where the shunt takes more of the input, so its efficiency is 3.4 points lower; the bench's figure is the lower of the two. Both runs are from the sources of the commit that set slow_rate to 200 and the hold to 20 us (the one after 2c022fa), run while the commit was prepared.
+
+The earlier check, at 0.1 against 0.05 mV/us with a 30 us hold (commit ab347da), gave 269.81 against 269.20 mV and 60.12 against 61.55 %.
