@@ -141,7 +141,9 @@ if v(flag)[length(time) - 1] > 0.7
 
 * HELD AT THE ONSET
 * Held at least hold_time and then until the rail moves under 0.5 mV in
-* 10 us, read every 5 us, for at most hold_limit.
+* 10 us, read every 5 us, for at most hold_limit. The rail is read as five
+* 2 us means that tile the last 10 us, because a rail that rings after the
+* ramp can pass through the same level at both ends of the window.
   let amp_now = v(ampset)[length(time) - 1]
   let hold_start = now
   let hold_stop = now + hold_time_c
@@ -155,11 +157,23 @@ if v(flag)[length(time) - 1] > 0.7
     resume
     let now = time[length(time) - 1]
     let since = now - 2u
-    let before_end = now - 10u
-    let before = now - 12u
     meas tran rail_now avg v(vout) from=$&since to=$&now > /dev/null
-    meas tran rail_before avg v(vout) from=$&before to=$&before_end > /dev/null
-    if abs(rail_now - rail_before) < 0.5m
+    let rail_low = rail_now
+    let rail_high = rail_now
+    let tile = 1
+    while tile < 5
+      let tile_to = now - tile*2u
+      let tile_from = tile_to - 2u
+      meas tran rail_tile avg v(vout) from=$&tile_from to=$&tile_to > /dev/null
+      if rail_tile < rail_low
+        let rail_low = rail_tile
+      end
+      if rail_tile > rail_high
+        let rail_high = rail_tile
+      end
+      let tile = tile + 1
+    end
+    if rail_high - rail_low < 0.5m
       let searching = 0
     end
     if now > hold_last - 5u

@@ -63,7 +63,7 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit 218ed21 
 
 The planted faults were caught in the same run: without its start-up device the reference prints ref_t95_us = 999 at tt and ff_hot and 33.5 us at ss_cold, and the unconnected MIM plate fails LVS. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 14.4 us at ff_hot and 999 at tt and ss_cold, where the rail still moves 1.35 and 1.72 mV in the last 10 us of the run. No row holds it.
 
-The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 455,320 um2 (614 x 741 um), of which the eight pumps hold 174,050 um2 of MIM. Its input capacitance is 17.0 pF at tt and 350 mV (benches/char/core.sp on the extracted netlist, 17.4 pF on the schematic), and the tuning capacitor in benches/coil.inc follows it. The core alone at 350 mV carries 48.6 uA at 0 V and 31.4 uA at 1.05 V at tt, and 13.6 and 10.0 uA at ss_cold (same bench, extracted), against the 5.6 uA of the onset point.
+The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,090 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,800 um2 (`make check-mim`). Its input capacitance was 17.0 pF at tt and 350 mV with the earlier 32.6 pF pumps (benches/char/core.sp on the extracted netlist, 17.4 pF on the schematic), and the tuning capacitor in benches/coil.inc follows that figure; it has not been measured again on the 31.9 pF pumps, whose 2 % less MIM moves the tank's tuning by far less than its bandwidth. The core alone at 350 mV carries 48.6 uA at 0 V and 31.4 uA at 1.05 V at tt, and 13.6 and 10.0 uA at ss_cold (same bench, extracted, earlier pumps), against the 5.6 uA of the onset point.
 
 Halving the onset bench's slow-ramp rate, from 0.2 to 0.1 mV/us, moved amp_mv at tt by 1.02 mV (runs/onset_rate.md). The crossing and envelope records were run again at commit 3a7cc05. The six crossing corners of benches/crossings.toml met every row that they run except quiescent, a typical-corner row, which was 537 nA at ff_cold (runs/crossings.md). Through a 300 us carrier rise and a 100 us fade to zero the rail came back in both ranges at tt and ss_cold, and ready_b rose again in every fade (runs/envelopes.md). On that slow rise pgood first rose with the rail at 0.874 V (low range) and 0.883 V (high range) at tt, under the 0.90 V of pgood_assert, and this is listed in signoff/pending. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the review of the plan and of the first circuit and where each finding stands, and doc/design_notes.md the design failures met so far.
 

@@ -305,3 +305,9 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** a trial of the stress bench with the high-range amplitude control three times faster (v(agcon) at 3, envelope held from 40 us) put 1.774 V across the source and body of xref.xmr3, an lv PMOS, at 0.705 us into the high-range start at tt. Its source node (net4) swings to -1.31 V at the carrier frequency while the rail passes 0.47 V. With the bench's own amplitude control the worst lv stress of the same start is 1.417 V (signoff sim of the trial deck, extracted core, and .ci/run at 2c022fa).
 - **Cause:** not read yet. The carrier builds about three times faster in the trial, and the reference's internal nodes follow it while the rail is still under 0.5 V.
 - **Fix:** none yet. The trial deck was not kept, and the stress bench keeps its amplitude control. The case is listed in signoff/pending (lv_stress_fast_start), because a strongly coupled coil can bring the carrier up faster than the bench does.
+
+## The onset hold ended on a ringing rail
+
+- **Seen:** in `bash .ci/run` on a clean clone of e351a13 the onset post refused the run at ss_cold: the rail moved 2.28 mV in the last 10 us of the hold. At 0.2 mV/us the rail, whose time constant near the onset is 20 to 30 us, lagged the ramp, overshot to 1.034 V after the shunt passed 100 nA and rang back to 0.996 V with a period of about 25 us.
+- **Cause:** the hold's check compared a 2 us mean of the rail at its end with one 10 us earlier. On the ringing rail the two means fell on either side of the swing at nearly the same level (0.998 V both) and the hold ended after 30 us, while the post judges every carrier cycle of the last 10 us.
+- **Fix:** the check reads five 2 us means that tile the last 10 us and ends the hold only when all five lie within 0.5 mV. At ss_cold the hold then lasted 45 us and gave amp_mv 331.19 mV, start_mv 338.93 mV and pce_pct 49.33 % (signoff sim of onset at ss_cold, extracted core), against 329.46 mV on the 0.1 mV/us ramp.
