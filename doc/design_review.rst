@@ -145,11 +145,11 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
        at ss and 70 C the rail hung at 0.51 V.
      - high
      - Two levels a ladder, NMOS 150/0.5 um, PMOS 1800/0.25 um in 10 um
-       fingers with their n-wells on their gates, pumps of 32.6 pF of MIM with
-       a 600/10 um PMOS capacitor each (within MIM.gR).
-     - benches/char/core.sp (extracted core at ss_cold: 13.6 uA at 0 V, 10.0 uA
-       at 1.05 V); onset, startup, rail_low and loop at every corner
-       (README.md, sign-off run).
+       fingers with their n-wells on their gates, pumps of 31.9 pF of MIM with
+       a 600/10 um PMOS capacitor each (the whole IP within MIM.gR).
+     - benches/char/core.sp (extracted core of 962dfa0 at ss_cold: 13.6 uA
+       at 0 V, 10.1 uA at 1.05 V); onset, startup, rail_low and loop at
+       every corner (README.md, sign-off run).
    * - V2
      - tt: the onset was read where an overshooting rail fell back into the
        band, with the output capacitor lifting the efficiency from 27.4 to
@@ -207,12 +207,14 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - high
      - Shorter runs where a row needs no start from 0 V, solver tolerances
        that stop rejected time points, parallel schematic units simulated as
-       one device, a shorter loop lead-in, a faster onset descent, and the
-       two configurations side by side.
-     - .ci/run at 218ed21: 1,796 s and 3.0 core-hours; at b49f21d, with the
-       same figures, 2,380 s and 3.9 core-hours on a slower run (README.md,
-       run times). Open: the budget holds only on a fast run
-       (signoff/pending).
+       one device, a shorter loop lead-in, a faster onset descent, the two
+       configurations side by side, settle and load-step runs that start at
+       the shunt gate's operating point and stop once the rail holds, a
+       0.2 mV/us onset ramp, and the unit tests beside the sign-off runs.
+     - .ci/run at 962dfa0: 1,807 s and 3.1 core-hours; at e351a13, on a run
+       20 to 40 % faster, 1,387 s and 2.3 core-hours (README.md, run
+       times). Open: the wall time holds on a typical run and is 7 s over
+       on a slow one (signoff/pending).
    * - V9
      - No schematic had a wire, and the core's was written by a generator.
      - low

@@ -1,6 +1,6 @@
 * rectifier_core alone on the coil: forced-rail load line, input capacitance and free start-up
 
-.param ctune = {1/((2*3.14159265*carrier_hz)**2*coil_l) - 17.5p}
+.param ctune = {1/((2*3.14159265*carrier_hz)**2*coil_l) - 17.0p}
 .param rs = {2*3.14159265*carrier_hz*coil_l/coil_q}
 .param vforce = 0
 
@@ -33,10 +33,10 @@ xcore rfpcore rfn 0 vout 0 rectifier_core
 
 * RAIL
 * The rail is forced through vrail for the load line. For the free start-up
-* the switch opens and the rail carries output_cap's own cap_cmim and the load.
+* the switch opens and the rail carries output_cap and the load.
 vrail force 0 dc {vforce}
 rforce force vout 1
-xcrail vout 0 cap_cmim w=30u l=30u m=74
+xcrail vout 0 output_cap
 bload vout 0 i = {iload}*tanh(v(vout)/0.05)*v(loaded)
 vloaded loaded 0 dc 0
 

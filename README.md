@@ -37,33 +37,33 @@ Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spic
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 218ed21 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 962dfa0 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 269.8 | 329.1 | 256.0 | met |
-| start amplitude from a dead rail, start_mv (mV) | printed | 254.3 | 338.5 | 207.5 | |
-| efficiency at the onset (%) | at least 12 (stretch 20) | 60.6 | 53.2 | 31.8 | met at tt, stretch met |
-| rail_low: settled rail, low range at 350 mV (V) | 0.90 to 1.10 | 1.001 | 1.000 | 1.005 | met |
-| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.016 | 1.012 | 1.028 | met |
-| rail_mismatch: 30 samples at tt, mean and 3 sigma (V) | 0.90 to 1.10 | 1.016, 1.001 to 1.031 | | | met |
-| load_step: deviation (mV) | at most 50 | 32.3 | 30.6 | 32.1 | met; carrier ripple 56, 56 and 55 mV peak to peak |
-| lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.420 | 1.367 | 1.388 | met |
-| startup_time: t95 at 350 mV (us) | at most 30 | 3.8 | 18.8 | 3.0 | met |
-| reference_startup (us) | at most 30 | 5.4 | 18.2 | 3.7 | met |
-| start-up rail peak, vpeak_v (V) | printed | 1.104 | 1.104 | 1.076 | |
+| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 271.1 | 331.2 | 256.6 | met |
+| start amplitude from a dead rail, start_mv (mV) | printed | 254.5 | 338.9 | 207.6 | |
+| efficiency at the onset (%) | at least 12 (stretch 20) | 57.3 | 49.3 | 31.6 | met at tt, stretch met |
+| rail_low: settled rail, low range at 350 mV (V) | 0.90 to 1.10 | 1.000 | 1.000 | 1.005 | met |
+| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.015 | 1.012 | 1.027 | met |
+| rail_mismatch: 30 samples at tt, mean and 3 sigma (V) | 0.90 to 1.10 | 1.015, 1.001 to 1.030 | | | met |
+| load_step: deviation (mV) | at most 50 | 32.0 | 30.5 | 31.6 | met; carrier ripple 56, 55 and 54 mV peak to peak |
+| lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.417 | 1.374 | 1.386 | met |
+| startup_time: t95 at 350 mV (us) | at most 30 | 3.8 | 19.2 | 3.0 | met |
+| reference_startup (us) | at most 30 | 5.4 | 18.4 | 3.7 | met |
+| start-up rail peak, vpeak_v (V) | printed | 1.103 | 1.103 | 1.075 | |
 | quiescent (nA) | at most 500 | 469 | 398 | 451 | met at tt |
-| loop_stability: phase margin, light and heavy (deg) | at least 45 | 83.0, 86.9 | 68.2, 87.1 | 85.2, 87.1 | met |
+| loop_stability: phase margin, light and heavy (deg) | at least 45 | 82.6, 86.9 | 66.4, 87.1 | 85.0, 87.2 | met |
 | model_agreement (mV) | at most 20 | | | | model not built |
-| clamp_peak: rail peak, high range (V) | at most 1.40 | 1.392 | 1.326 | 1.365 | met (project row) |
-| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.090 | 0.996 | 1.057 | met (project row) |
+| clamp_peak: rail peak, high range (V) | at most 1.40 | 1.388 | 1.334 | 1.362 | met (project row) |
+| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.086 | 0.994 | 1.050 | met (project row) |
 | pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.828 | 0.841 | 0.781 | met (project row) |
-| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.966 | 0.923 | 0.993 | missed at ff_hot (project row) |
-| core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 269.8 | | | met with the other blocks as schematics |
+| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.963 | 0.923 | 0.994 | missed at ff_hot (project row) |
+| core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 271.1 | | | met with the other blocks as schematics |
 
-The planted faults were caught in the same run: without its start-up device the reference prints ref_t95_us = 999 at tt and ff_hot and 33.5 us at ss_cold, and the unconnected MIM plate fails LVS. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 14.4 us at ff_hot and 999 at tt and ss_cold, where the rail still moves 1.35 and 1.72 mV in the last 10 us of the run. No row holds it.
+The planted faults were caught in the same run: without its start-up device the reference prints ref_t95_us = 999 at tt and ff_hot and 34.1 us at ss_cold, and the unconnected MIM plate fails LVS. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 14.3 us at ff_hot and 999 at tt and ss_cold, where the rail still moves 1.35 and 1.78 mV in the last 10 us of the run. No row holds it.
 
-The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,090 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,800 um2 (`make check-mim`). Its input capacitance was 17.0 pF at tt and 350 mV with the earlier 32.6 pF pumps (benches/char/core.sp on the extracted netlist, 17.4 pF on the schematic), and the tuning capacitor in benches/coil.inc follows that figure; it has not been measured again on the 31.9 pF pumps, whose 2 % less MIM moves the tank's tuning by far less than its bandwidth. The core alone at 350 mV carries 48.6 uA at 0 V and 31.4 uA at 1.05 V at tt, and 13.6 and 10.0 uA at ss_cold (same bench, extracted, earlier pumps), against the 5.6 uA of the onset point.
+The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,090 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,800 um2 (`make check-mim`). Its input capacitance is 16.9 pF at tt and 13.8 pF at ss_cold, with 350 mV held on a 1.0 V rail, and the tuning capacitor in benches/coil.inc follows the 17.0 pF measured at tt on the earlier 32.6 pF pumps, 0.1 pF away. The core alone at 350 mV carries 47.9 uA at 0 V and 31.1 uA at 1.05 V at tt, and 13.6 and 10.1 uA at ss_cold, against the 5.6 uA of the onset point (benches/char/core.sp on the extracted netlist of the 962dfa0 clean clone, run by hand at tt and ss_cold).
 
 Halving the onset bench's slow-ramp rate, from 0.2 to 0.1 mV/us, moved amp_mv at tt by 1.02 mV (runs/onset_rate.md). The crossing and envelope records were run again at commit 3a7cc05. The six crossing corners of benches/crossings.toml met every row that they run except quiescent, a typical-corner row, which was 537 nA at ff_cold (runs/crossings.md). Through a 300 us carrier rise and a 100 us fade to zero the rail came back in both ranges at tt and ss_cold, and ready_b rose again in every fade (runs/envelopes.md). On that slow rise pgood first rose with the rail at 0.874 V (low range) and 0.883 V (high range) at tt, under the 0.90 V of pgood_assert, and this is listed in signoff/pending. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the review of the plan and of the first circuit and where each finding stands, and doc/design_notes.md the design failures met so far.
 
@@ -95,17 +95,17 @@ The Python measurement scripts in meas/ need numpy, which `make` installs into b
 
 ## Run times
 
-Wall time of each bench run in `bash .ci/run` on a clean clone of 218ed21 with 8 cores, read from its run folders. Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last, and signoff/rectifier_core.toml runs beside it on one more core.
+Wall time of each bench run in `bash .ci/run` on a clean clone of 962dfa0 with 8 cores, read from its run folders (the run's script file made, its log last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS and extraction, and the unit tests run beside both at the start.
 
 | Bench | Simulated time | Runs | Wall time at tt (s) | Core-seconds, all runs |
 |---|---|---|---|---|
-| startup | 60 us calibration + 75 us | 3 | 267 | 797 |
-| onset | about 300 us, by search | 3 | 431 | 1,434 |
-| settle | 50 us | 33 | 120 | 3,971 |
-| loadstep | 85 us | 3 | 186 | 588 |
-| stress | 140 us + 100 us | 3 | 477 | 1,430 |
-| loop | 4 x 65 us | 3 | 506 | 1,540 |
-| reference_startup fault | as startup | 3 | 187 | 559 |
-| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 555 | 555 |
+| startup | 60 us calibration + 75 us | 3 | 423 | 1,241 |
+| onset | about 220 to 240 us, by search, hold until settled | 3 | 620 | 1,874 |
+| settle | 20 to 40 us, until settled | 33 | 89 | 2,700 |
+| loadstep | 70 us | 3 | 213 | 664 |
+| stress | 140 us + 100 us | 3 | 586 | 1,739 |
+| loop | 4 x 45 us | 3 | 409 | 1,249 |
+| reference_startup fault | as startup | 3 | 286 | 824 |
+| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 747 | 747 |
 
-The simulations add up to 10,874 core-seconds (3.0 core-hours) against the budget of 3.5, and the whole of CI took 1,796 s against 30 minutes, which leaves only 4 s. The spec check took 1,446 s and the fault's three start-up runs 220 s after it, so the wall time rests on the stress and loop runs, which start last. The next clean clone, of b49f21d, gave every figure the same but ran about a quarter slower on the same machine: 13,943 core-seconds (3.9 core-hours) and 2,380 s, with the spec check at 1,849 s and the fault at 423 s. The budget therefore holds only on a fast run, and ci_budget stays in signoff/pending. On a machine with 2 cores the runs take about 5,400 to 7,000 s.
+The simulations add up to 11,039 core-seconds (3.1 core-hours) against the budget of 3.5. The whole of CI took 1,807 s ("ci time" in its log) against 30 minutes, 7 s over: the build took 110 s, the spec check of beiloft 1,372 s and the fault's three start-up runs 324 s after it, with five cores idle, while the drawn core's configuration ended at 1,028 s. The clean clone of the commit before, e351a13, ran the same benches except for the onset hold's check and took 1,387 s and 8,152 core-seconds (2.3 core-hours); every run there was 20 to 40 % faster (startup at tt 283 against 423 s, one settle sample 46 to 86 against 62 to 121 s), so the machine's own speed moves the wall time by about a quarter between runs. The budget therefore holds on a typical run and not on a slow one, and ci_budget stays in signoff/pending. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 9,000 to 12,300 core-seconds in these two runs, take about 4,500 to 6,200 s, within CI's 2 hours.
