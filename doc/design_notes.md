@@ -298,8 +298,8 @@ The scratch decks above are not kept in the project. The replay runs the referen
 ## pgood asserts early on a slow carrier rise
 
 - **Seen:** with the carrier rising over 300 us, pgood first rises with the rail at 0.874 V in the low range and 0.883 V in the high range at tt, 1.9 and 8.2 us after ready_b releases the comparator at 0.84 and 0.80 V. At ss_cold it rises at 1.007 and 0.962 V (make envelopes at 3a7cc05, extracted core). On the circuit of commit 1496919 the tt runs gave 0.903 and 0.933 V.
-- **Cause:** not separated yet. The candidates are the comparator's own rising trip point on a slow rail, after its inputs became 2u/0.5u with an lv M7, and vref still short of its final value when ready_b falls.
-- **Fix:** none yet. The case is listed in signoff/pending (pgood_slow_rise). pgood_assert holds on the start-up bench, whose rail rises in a few microseconds.
+- **Cause:** the release of the comparator. At tt in the low range ready_b falls at 228.9 us with the rail at 0.842 V, rising at about 0.018 V/us. The comparator's tail node then steps from 0.36 to 0.72 V, and within 0.5 us vref rises by 20 mV and sense by 10 mV more than the rail's own rise gives it. vref comes back within 2 us, but sense, on the rhigh string with the MIM capacitors of its tap, still stands 14 mV above its divided value, so pgood rises at 230.7 us with the rail at 0.874 V while sense is still 12 mV under vref, inside the comparator's own rising offset of about 9 mV. Before the release the tap capacitors already keep sense about 10 mV ahead of its divided value on this rise. (Scratch copy of benches/envelope.sp at tt, low range, 0 to 250 us, with the comparator's nodes saved, on the netlists of the 962dfa0 clean clone.)
+- **Fix:** none yet. The candidates are a tail that is not cut while ready_b is high (the hold then resets only the comparator's state), a tail released slowly, or sense taken from a lower-impedance tap; each moves pgood_assert, pgood_fall and pgood_rise at every corner and needs the stress and start-up runs again. The case is listed in signoff/pending (pgood_slow_rise). pgood_assert holds on the start-up bench, whose rail rises in a few microseconds.
 
 ## A fast high-range start stresses the reference
 
