@@ -1,6 +1,7 @@
 import re
 from dataclasses import dataclass, field
 
+from layout import merge_fingers
 from meas.wave import MeasureError, resolve
 
 LV_MODEL = re.compile(r"^sg13_lv_(rf_?)?[np]mos$")
@@ -218,15 +219,10 @@ def instance(words, origin):
     return Instance(words[0], body[:-1], body[-1], origin, parameters)
 
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$")
-
-
 def number(text, origin):
-    """A SPICE number with its scale suffix, such as 29.2u."""
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise MeasureError(f"{origin}: {text!r} is not a number")
-    scale = SUFFIX[match.group(2)] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    """A SPICE number with its scale suffix, such as 29.2u, read by the parser of
+    layout/merge_fingers.py."""
+    try:
+        return merge_fingers.value(text.strip(), origin)
+    except merge_fingers.NetlistError as error:
+        raise MeasureError(str(error)) from None
