@@ -127,18 +127,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The configurations and the unit tests run side by side, because the drawn
 # core's own run is one onset simulation and its layout checks, which would
 # otherwise wait for the whole of beiloft. It gets one core beside beiloft's.
-# The drawn core's run and the unit tests run at the lowest priority, so they
-# take the cores that beiloft leaves idle while its last runs and its fault
-# run, and do not slow beiloft's runs while all of its cores are busy.
 CORES ?= $(shell nproc)
 
 test: netlist layout check-wells check-mim extract setup pending
 	@mkdir -p build/ci && rm -f build/ci/*.status build/ci/*.log
-	@( nice -n 19 $(PYTHON) -m pytest -q tests > build/ci/unit.log 2>&1; echo $$? > build/ci/unit.status ) & \
+	@( $(PYTHON) -m pytest -q tests > build/ci/unit.log 2>&1; echo $$? > build/ci/unit.status ) & \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    if [ $$name = beiloft ]; then cores=$(CORES); priority=0; else cores=1; priority=19; fi; \
-	    ( PATH=$(CURDIR)/$(VENV)/bin:$$PATH nice -n $$priority signoff run -j $$cores $$config > build/ci/$$name.log 2>&1; \
+	    if [ $$name = beiloft ]; then cores=$(CORES); else cores=1; fi; \
+	    ( $(SIGNOFF) run -j $$cores $$config > build/ci/$$name.log 2>&1; \
 	      echo $$? > build/ci/$$name.status ) & \
 	done; wait
 	@echo "== unit tests"; cat build/ci/unit.log
