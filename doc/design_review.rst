@@ -95,8 +95,8 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
        minutes.
      - medium
      - Two-pass onset of 370 us, run times recorded in README.md.
-     - Open: still over budget after V8 (README.md, signoff/pending
-       ci_budget).
+     - Within budget after V8: .ci/run at 0d8e3bd took 1,569 s
+       (README.md, run times).
    * - R10
      - A stage cap cut from 20 to 2 pF moves the onset only 36 to 50 mV.
      - medium
@@ -211,10 +211,10 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
        configurations side by side, settle and load-step runs that start at
        the shunt gate's operating point and stop once the rail holds, a
        0.2 mV/us onset ramp, and the unit tests beside the sign-off runs.
-     - .ci/run at 962dfa0: 1,807 s and 3.1 core-hours; at e351a13, on a run
-       20 to 40 % faster, 1,387 s and 2.3 core-hours (README.md, run
-       times). Open: the wall time holds on a typical run and is 7 s over
-       on a slow one (signoff/pending).
+     - .ci/run at 0d8e3bd: 1,569 s and 2.6 core-hours (README.md, run
+       times). Clean clones of nearly the same benches took 1,387 to
+       1,807 s, the last on a run 20 to 40 % slower throughout, so a run
+       that slow can pass 30 minutes by a few seconds.
    * - V9
      - No schematic had a wire, and the core's was written by a generator.
      - low

@@ -37,7 +37,7 @@ Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spic
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 962dfa0 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 0d8e3bd with an empty HOME (the clean clone of 962dfa0 gave every figure the same), which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -95,17 +95,17 @@ The Python measurement scripts in meas/ need numpy, which `make` installs into b
 
 ## Run times
 
-Wall time of each bench run in `bash .ci/run` on a clean clone of 962dfa0 with 8 cores, read from its run folders (the run's script file made, its log last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS and extraction, and the unit tests run beside both at the start.
+Wall time of each bench run in `bash .ci/run` on a clean clone of 0d8e3bd with 8 cores, read from its run folders (the run's script file made, its log last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS and extraction, and the unit tests run beside both at the start.
 
 | Bench | Simulated time | Runs | Wall time at tt (s) | Core-seconds, all runs |
 |---|---|---|---|---|
-| startup | 60 us calibration + 75 us | 3 | 423 | 1,241 |
-| onset | about 220 to 240 us, by search, hold until settled | 3 | 620 | 1,874 |
-| settle | 20 to 40 us, until settled | 33 | 89 | 2,700 |
-| loadstep | 70 us | 3 | 213 | 664 |
-| stress | 140 us + 100 us | 3 | 586 | 1,739 |
-| loop | 4 x 45 us | 3 | 409 | 1,249 |
-| reference_startup fault | as startup | 3 | 286 | 824 |
-| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 747 | 747 |
+| startup | 60 us calibration + 75 us | 3 | 337 | 989 |
+| onset | about 220 to 240 us, by search, hold until settled | 3 | 508 | 1,534 |
+| settle | 20 us (25 of the 33 runs) to 40 us, until settled | 33 | 72 | 2,263 |
+| loadstep | 70 us | 3 | 178 | 538 |
+| stress | 140 us + 100 us | 3 | 523 | 1,542 |
+| loop | 4 x 45 us | 3 | 408 | 1,200 |
+| reference_startup fault | as startup | 3 | 250 | 772 |
+| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 608 | 608 |
 
-The simulations add up to 11,039 core-seconds (3.1 core-hours) against the budget of 3.5. The whole of CI took 1,807 s ("ci time" in its log) against 30 minutes, 7 s over: the build took 110 s, the spec check of beiloft 1,372 s and the fault's three start-up runs 324 s after it, with five cores idle, while the drawn core's configuration ended at 1,028 s. The clean clone of the commit before, e351a13, ran the same benches except for the onset hold's check and took 1,387 s and 8,152 core-seconds (2.3 core-hours); every run there was 20 to 40 % faster (startup at tt 283 against 423 s, one settle sample 46 to 86 against 62 to 121 s), so the machine's own speed moves the wall time by about a quarter between runs. The budget therefore holds on a typical run and not on a slow one, and ci_budget stays in signoff/pending. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 9,000 to 12,300 core-seconds in these two runs, take about 4,500 to 6,200 s, within CI's 2 hours.
+The simulations add up to 9,444 core-seconds (2.6 core-hours) against the budget of 3.5, and the whole of CI took 1,569 s ("ci time" in its log) against 30 minutes. The build took 91 s, the spec check of beiloft 1,174 s and the fault's three start-up runs 302 s after it, with five cores idle; the drawn core's configuration ended at 838 s. The machine's own speed moves these times by a quarter or more between runs. Four clean clones of nearly the same benches took 1,387 s (e351a13), 1,807 s (962dfa0, every run 20 to 40 % slower than in the one before), 1,540 s (3857e50, with the drawn core's run at the lowest priority, since reverted) and 1,569 s (0d8e3bd), with 8,152 to 11,039 core-seconds. So the budget holds with about 230 s to spare on a typical run, and a run as slow as the second can pass 30 minutes by a few seconds. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 9,000 to 12,300 core-seconds in these runs, take about 4,500 to 6,200 s, within CI's 2 hours.
