@@ -1,5 +1,13 @@
 * beiloft onset: low range, full load, quasi-static amplitude search
 .include $ROOT/cir/beiloft.spice
+* The blocks other than the core are included here, so that a configuration
+* that lists the drawn core alone still runs them as schematics.
+.include $ROOT/build/sim/reference.spice
+.include $ROOT/build/sim/divider.spice
+.include $ROOT/build/sim/ota.spice
+.include $ROOT/build/sim/shunt.spice
+.include $ROOT/build/sim/comparator.spice
+.include $ROOT/build/sim/output_cap.spice
 .include $ROOT/benches/coil.inc
 .include $ROOT/benches/agc.inc
 
