@@ -22,8 +22,11 @@ bload vout 0 i = {iload}*v(step)*tanh(v(vout)/0.05)
 .control
 set num_threads=1
 option method=gear
-save v(vout) v(rfp) v(rfn)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(rfp) v(rfn) v(ampset)
 tran 2n 70u
+wrdata amplitude.dat v(rfp) v(rfn) v(ampset)
 let vin = v(rfp) - v(rfn)
 meas tran amp_end max vin from=39u to=40u
 meas tran settled avg v(vout) from=35u to=40u

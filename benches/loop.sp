@@ -7,8 +7,8 @@
 * The emf envelope is held from 15 us on, so the step sees a fixed emf. The
 * rail starts charged to 1.0 V and need not have settled by then, because the
 * run without the step is subtracted. The high-range runs start the envelope
-* at heavy_emf_start, under the high-range emf at every corner (0.28 V at
-* ss_cold), because the amplitude control settles slowly in that range.
+* at heavy_emf_start, near the high-range emf (0.28 V at ss_cold), because
+* the amplitude control settles slowly in that range.
 .param heavy_emf_start = 0.26
 vampset ampset 0 dc {amp_low}
 vagcon agcon 0 pwl(0 0 10n 1 15u 1 15.01u 0)
@@ -35,12 +35,13 @@ set wr_singlescale
 set wr_vecnames
 
 * LIGHT POINT: LOW RANGE, FULL LOAD
-save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+save v(vout) v(rfp) v(rfn) v(ampset) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 tran 2n 45u
 meas tran light_shunt avg @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids] from=15u to=20u
 let vin = v(rfp) - v(rfn)
 meas tran light_amp max vin from=19u to=20u
 wrdata base_light.dat v(vout)
+wrdata amp_light.dat v(rfp) v(rfn) v(ampset)
 let light_step = 0.2*light_shunt
 let light_shunt_na = light_shunt*1e9
 let light_amp_mv = light_amp*1000
@@ -58,12 +59,13 @@ alter vbase = 0
 alter vampset = $&amp_high_c
 alter venvfix = $&heavy_emf_start_c
 alter @vstep[pwl] = [ 0 0 20u 0 20.1u 0 ]
-save v(vout) v(rfp) v(rfn) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+save v(vout) v(rfp) v(rfn) v(ampset) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 tran 2n 45u
 meas tran heavy_shunt avg @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids] from=15u to=20u
 let vin = v(rfp) - v(rfn)
 meas tran heavy_amp max vin from=19u to=20u
 wrdata base_heavy.dat v(vout)
+wrdata amp_heavy.dat v(rfp) v(rfn) v(ampset)
 let heavy_step = 0.2*heavy_shunt
 let heavy_shunt_ua = heavy_shunt*1e6
 let heavy_amp_mv = heavy_amp*1000

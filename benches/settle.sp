@@ -4,8 +4,8 @@
 .include $ROOT/benches/agc.inc
 
 * AMPLITUDE CONTROL
-* The envelope starts at 0.27 V, under the high-range emf at every corner,
-* and the amplitude control adds the rest at its high-range speed. It waits
+* The envelope starts at 0.27 V, near the high-range emf, and the amplitude
+* control moves it up or down at its high-range speed. It waits
 * 2 us for the coil to ring up, because an error taken while the carrier
 * builds would wind the integrator up.
 vampset ampset 0 dc {amp_high}
@@ -25,7 +25,9 @@ bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 .control
 set num_threads=1
 option method=gear
-save v(vout) v(rfp) v(rfn) v(env)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(rfp) v(rfn) v(env) v(ampset)
 
 * RUN UNTIL SETTLED
 * The rail is read every 5 us from 15 us on, and the run stops once the
@@ -69,6 +71,7 @@ echo "settle_us = $&settle_us"
 echo "drift_mv = $&drift_mv"
 
 * a rail still moving by 1 mV in 10 us has no settled value, so none is printed
+wrdata amplitude.dat v(rfp) v(rfn) v(ampset)
 if drift_mv < 1
   let vout_v = rail_late
   echo "vout_v = $&vout_v"
