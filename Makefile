@@ -86,8 +86,11 @@ build/extracted/rectifier_core_merged.spice: build/layout/rectifier_core.gds bui
 	$(SIGNOFF) extract -D core_extracted= signoff/rectifier_core.toml rectifier_core
 	python3 layout/merge_fingers.py build/extracted/rectifier_core.spice $@
 
-layout-image: build/layout/rectifier_core.gds
-	klayout -zz -rd gds=$< -rd png=doc/rectifier_core_layout.png -rd width=600 -r layout/render.py
+# Labelled overview and a zoom of the CCR and LCPp level 1, drawn over KLayout's pictures
+layout-image: build/layout/rectifier_core.gds $(VENV)/.plots
+	klayout -zz -rd gds=$< -rd out=build/layout/render -rd width=1400 -rd zoom_width=1400 -r layout/render.py
+	$(PYTHON) layout/annotate.py build/layout/render --source $< \
+	    --overview doc/rectifier_core_layout.png --zoom doc/rectifier_core_zoom.png
 
 # BENCHES WHILE DESIGNING
 startup: netlist extract
