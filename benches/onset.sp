@@ -63,7 +63,7 @@ set num_threads=1
 option method=gear
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(rfp) v(rfn) i(lcoil) v(ampset) v(flag) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+save v(vout) v(rfp) v(rfn) i(lcoil) v(ampset) v(env) v(flag) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 echo "start_end $&start_end_c" > phases.txt
 
 * START FROM A DEAD RAIL
@@ -192,6 +192,6 @@ if v(flag)[length(time) - 1] > 0.7
   echo "hold_stop $&now" >> phases.txt
 end
 
-wrdata onset.dat v(vout) v(rfp) v(rfn) i(lcoil) v(ampset) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
+wrdata onset.dat v(vout) v(rfp) v(rfn) i(lcoil) v(ampset) v(env) @n.xdut.xshunt.xmshunt.nsg13_hv_nmos[ids]
 .endc
 .end

@@ -40,6 +40,7 @@ def parse(argv):
     parser.add_argument("--vout", default="v(vout)")
     parser.add_argument("--ishunt", required=True, help="shunt current, positive when sinking from the rail")
     parser.add_argument("--iin", required=True, help="input current into rfp")
+    parser.add_argument("--emf", help="emf envelope of the coil, to print the emf at the onset")
     parser.add_argument("--carrier-hz", type=float)
     parser.add_argument("--iload", type=float)
     return parser.parse_args(argv)
@@ -80,7 +81,7 @@ def read_phases(name):
 class Cycles:
     """Cycle statistics over one stretch of the run."""
 
-    def __init__(self, time, vin, vout, ishunt, iin, period, start, stop):
+    def __init__(self, time, vin, vout, ishunt, iin, period, start, stop, emf=None):
         if stop > time[-1] + 0.5 * period:
             raise MeasureError(f"run ends at {time[-1]:.5g} s, before {stop:.5g} s")
         edges = wave.cycle_edges(time[time <= stop + 1e-12], period, start=start)
@@ -92,6 +93,9 @@ class Cycles:
         self.rail = wave.cycle_mean(time, vout, edges)
         self.shunt = wave.cycle_mean(time, ishunt, edges)
         self.power = wave.cycle_mean(time, vin * iin, edges)
+        self.emf = None
+        if emf is not None:
+            self.emf = wave.trailing_mean(wave.cycle_mean(time, emf, edges), WINDOW_CYCLES)
 
     def regulating(self):
         return (self.shunt > SHUNT_MIN_A) & (self.rail >= RAIL_LOW_V) & (self.rail <= RAIL_HIGH_V)
@@ -154,8 +158,9 @@ def efficiency(cycles, iload, onset_mv):
     return rail, 100.0 * iload * rail / input_power
 
 
-def measure(time, vin, vout, ishunt, iin, phases, carrier_hz, iload):
-    """Figures of one search run; amp_mv is None when the rail never regulates."""
+def measure(time, vin, vout, ishunt, iin, phases, carrier_hz, iload, emf=None):
+    """Figures of one search run; amp_mv is None when the rail never regulates. With the emf
+    envelope, emf_mv is its mean over the same cycles as amp_mv."""
     period = 1.0 / carrier_hz
     if "start_stop" not in phases:
         return {"start_mv": None, "amp_mv": None}
@@ -164,12 +169,14 @@ def measure(time, vin, vout, ishunt, iin, phases, carrier_hz, iload):
     start = Cycles(*signals, 0.0, phases["start_stop"])
     result = {"start_mv": start_amplitude(time, vout, start, phases["start_stop"])}
 
-    ramp = Cycles(*signals, phases["ramp_start"], phases["hold_stop"])
+    ramp = Cycles(*signals, phases["ramp_start"], phases["hold_stop"], emf=emf)
     index = onset(ramp)
     if index is None:
         result.update(amp_mv=None, rail_end=ramp.rail[-1], shunt_end=ramp.shunt[-1])
         return result
     result.update(amp_mv=1e3 * ramp.amplitude[index], onset_time=ramp.edges[index])
+    if emf is not None:
+        result["emf_mv"] = 1e3 * ramp.emf[index]
 
     hold = Cycles(*signals, phases["hold_start"], phases["hold_stop"])
     result["vout_onset_v"], result["pce_pct"] = efficiency(hold, iload, result["amp_mv"])
@@ -193,8 +200,9 @@ def main(argv=None):
     vout = data.column(args.vout)
     ishunt = data.column(args.ishunt)
     iin = data.column(args.iin)
+    emf = data.column(args.emf) if args.emf else None
 
-    result = measure(time, vin, vout, ishunt, iin, phases, carrier_hz, iload)
+    result = measure(time, vin, vout, ishunt, iin, phases, carrier_hz, iload, emf)
     if result["start_mv"] is None:
         wave.note("onset.py: the rail never started from 0 V on the start ramp")
         wave.emit("start_mv", NEVER_MV)
@@ -206,9 +214,13 @@ def main(argv=None):
                       f"(rail {result['rail_end']:.4f} V, shunt {1e9 * result['shunt_end']:.1f} nA)")
         wave.emit("amp_mv", NEVER_MV)
         wave.emit("pce_pct", 0.0)
+        if emf is not None:
+            wave.emit("emf_mv", NEVER_MV)
         return 0
 
     wave.emit("amp_mv", result["amp_mv"])
+    if emf is not None:
+        wave.emit("emf_mv", result["emf_mv"])
     wave.emit("vout_onset_v", result["vout_onset_v"])
     wave.emit("pce_pct", result["pce_pct"])
     print(f"onset at {1e6 * result['onset_time']:.3f} us")

@@ -63,6 +63,7 @@ def write_run(folder, rail=NORMAL_RAIL, shunt=NORMAL_SHUNT, conductance=lambda t
         "v(vout)": rail(time),
         "i(vshunt)": shunt(time),
         "i(vin)": conductance(time) * vin,
+        "v(env)": amplitude(time) / 10 + 0.005,
     }
     path = folder / "run.txt"
     np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
@@ -114,6 +115,30 @@ def test_onset_start_and_efficiency(tmp_path, capsys):
     assert figures["start_mv"] == pytest.approx(324.15, abs=0.1)
     assert figures["vout_onset_v"] == pytest.approx(1.0, abs=1e-6)
     assert figures["pce_pct"] == pytest.approx(expected_pce(), rel=0.005)
+
+
+def test_emf_at_the_onset(tmp_path, capsys):
+    # the bench's envelope is a tenth of the amplitude plus 5 mV here, averaged like the amplitude
+    write_run(tmp_path)
+    code, figures, err = call(tmp_path, capsys, "--emf", "v(env)")
+    assert code == 0, err
+    window = 45e-6 - PERIOD * np.arange(10) + PERIOD / 2
+    assert figures["emf_mv"] == pytest.approx(1e3 * (amplitude(window).mean() / 10 + 0.005), abs=0.02)
+    assert figures["emf_mv"] == pytest.approx(38.15, abs=0.05)
+    assert figures["amp_mv"] == pytest.approx(331.45, abs=0.1)
+
+
+def test_emf_of_a_rail_that_never_regulates(tmp_path, capsys):
+    write_run(tmp_path, shunt=levels(0.0, 15e-6, 1e-6, 22e-6, 0.0))
+    code, figures, err = call(tmp_path, capsys, "--emf", "v(env)")
+    assert code == 0, err
+    assert figures["amp_mv"] == 999 and figures["emf_mv"] == 999
+
+
+def test_missing_emf_column_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    code, figures, err = call(tmp_path, capsys, "--emf", "v(nothing)")
+    assert code == 2 and "no column" in err
 
 
 def test_differential_column_gives_the_same_answer(tmp_path, capsys):
