@@ -349,6 +349,7 @@ foreach r $rows {
 # The ring is tied at a corner to a strap of its own row (the lower rail or a net of its own), or to the
 # upper rail in the straps of the PMOS row next to it, between that row's first two cells. Each tie stays
 # clear of every diffusion stripe.
+set isolboxes [list]
 if {$isolated_n} {
     for {set index 0} {$index < [llength $rows]} {incr index} {
         set r [lindex $rows $index]
@@ -359,6 +360,10 @@ if {$isolated_n} {
         set x2 [expr {[dict get $r right] + $iso_gap}]
         box values [um $x1] [um [expr {$y - $reach_y}]] [um $x2] [um [expr {$y + $reach_y}]]
         sg13g2::deep_nwell_draw
+        set tie [expr {$well_tie eq "lower" ? [lindex [dict keys [dict get $r straps]] 1] : $well_tie}]
+        if {$well_tie eq "upper"} {set tie [lindex [dict keys [dict get [lindex $rows [expr {$index + 1}]] straps]] 1]}
+        lappend isolboxes [list [dict get $r tag] [lindex [dict keys [dict get $r straps]] 1] $tie \
+            [um $x1] [um [expr {$y - $reach_y}]] [um $x2] [um [expr {$y + $reach_y}]]]
         set x1n [expr {$x1 - 0.425}]
         set x2n [expr {$x2 + 0.425}]
         set y1n [expr {$y - $reach_y - 0.425}]
@@ -546,9 +551,39 @@ foreach r $rows {
 port_label rfp m5 [expr {$cap_left + 1}] [expr {$low + 1}] [expr {$cap_left + 3}] [expr {$low + 3}]
 port_label rfn m5 [expr {$cap_w_left + $cap_width - 3}] [expr {$low + 1}] [expr {$cap_w_left + $cap_width - 1}] [expr {$low + 3}]
 
+# WELLS
+# Every PMOS cell has an n-well of its own, as large as the cell, and every isolated row a deep n-well.
+# The table feeds the isolbox markers of layout/wells.py and the well junctions of the extracted core.
+proc cell_box {name} {
+    select cell $name
+    set bounds [box values]
+    select clear
+    return [lmap value $bounds {format %.3f $value}]
+}
+
+set table [list]
+foreach r $rows {
+    foreach cell [dict get $r cells] {
+        lassign $cell name size fingers drain gate source body
+        if {[string match *pmos [dict get $size model]]} {lappend table [concat nwell $name $body $drain $source [cell_box $name]]}
+    }
+}
+foreach band $bands {
+    foreach net [list [dict get $band u] [dict get $band w]] rail {rfp rfn} {
+        set tag [string toupper $net]
+        for {set k 1} {$k <= [dict get $pump_mos cells]} {incr k} {
+            lappend table [concat nwell MC${tag}_$k $rail $rail $rail [cell_box MC${tag}_$k]]
+        }
+    }
+}
+foreach box $isolboxes {lappend table [concat isolbox $box]}
+file mkdir [file dirname $out]
+set wells [open [file rootname $out].wells w]
+foreach line $table {puts $wells [join $line " "]}
+close $wells
+
 # OUTPUT
 select top cell
-file mkdir [file dirname $out]
 gds write $out
 puts "wrote $out"
 quit -noprompt

@@ -178,8 +178,10 @@ N 260 600 290 600 {}
 N 290 600 1120 600 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -660 0 1 {name=MNP2A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -660 0 0 {name=MNP2B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 1 {name=MPP2A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -800 0 0 {name=MPP2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 1 {name=MPP2A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -800 0 0 {name=MPP2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 50 -800 0 1 {name=l1 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 290 -800 0 0 {name=l2 sig_type=std_logic lab=pu2}
 C {sg13g2_pr/cap_cmim.sym} -150 -730 1 0 {name=CP2U model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
@@ -188,8 +190,10 @@ C {sg13g2_pr/cap_cmim.sym} 520 -730 3 0 {name=CP2W model=cap_cmim w=29.2u l=29.2
 C {lab_wire.sym} 440 -730 0 0 {name=l4 sig_type=std_logic lab=pw2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -360 0 1 {name=MNP1A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MNP1B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 1 {name=MPP1A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -500 0 0 {name=MPP1B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 1 {name=MPP1A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -500 0 0 {name=MPP1B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 50 -500 0 1 {name=l5 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 290 -500 0 0 {name=l6 sig_type=std_logic lab=pu1}
 C {sg13g2_pr/cap_cmim.sym} -150 -430 1 0 {name=CP1U model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
@@ -198,16 +202,20 @@ C {sg13g2_pr/cap_cmim.sym} 520 -430 3 0 {name=CP1W model=cap_cmim w=29.2u l=29.2
 C {lab_wire.sym} 440 -430 0 0 {name=l8 sig_type=std_logic lab=pw1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 1 {name=MNCA w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -60 0 0 {name=MNCB w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 1 {name=MPCA w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=MPCB w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 1 {name=MPCA w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=MPCB w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 50 -60 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 290 -60 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 50 -200 0 1 {name=l11 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 290 -200 0 0 {name=l12 sig_type=std_logic lab=rfp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 1 {name=MNN1A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MNN1B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 1 {name=MPN1A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 100 0 0 {name=MPN1B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 1 {name=MPN1A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 100 0 0 {name=MPN1B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 50 240 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 290 240 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 50 100 0 1 {name=l15 sig_type=std_logic lab=nw1}
@@ -218,8 +226,10 @@ C {sg13g2_pr/cap_cmim.sym} 520 170 3 0 {name=CN1W model=cap_cmim w=29.2u l=29.2u
 C {lab_wire.sym} 440 170 0 0 {name=l18 sig_type=std_logic lab=nw1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 1 {name=MNN2A w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 540 0 0 {name=MNN2B w=150u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 1 {name=MPN2A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=MPN2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 1 {name=MPN2A w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=MPN2B w=1800u l=0.25u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X as=1e-24 ad=1e-24 ps=1889u pd=1889u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 50 400 0 1 {name=l19 sig_type=std_logic lab=nw2}
 C {lab_pin.sym} 290 400 0 0 {name=l20 sig_type=std_logic lab=nu2}
 C {sg13g2_pr/cap_cmim.sym} -150 470 1 0 {name=CN2U model=cap_cmim w=29.2u l=29.2u m=25 spiceprefix=X}
@@ -232,10 +242,10 @@ C {iopin.sym} -500 -130 0 1 {name=p1 lab=rfp}
 C {iopin.sym} -500 -60 0 1 {name=p2 lab=rfn}
 C {iopin.sym} -500 600 0 1 {name=p5 lab=vss}
 C {iopin.sym} 850 -765 0 1 {name=p3 lab=range_hi}
-C {sg13g2_pr/isolbox.sym} 800 -540 0 0 {name=XISO2 model=isolbox l=22u w=45u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 800 -540 0 0 {name=XISO2 model=isolbox l=12.6u w=51.96u spiceprefix=X}
 C {lab_pin.sym} 800 -540 0 0 {name=l24 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 800 -480 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/isolbox.sym} 800 -240 0 0 {name=XISO1 model=isolbox l=22u w=45u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 800 -240 0 0 {name=XISO1 model=isolbox l=12.6u w=51.96u spiceprefix=X}
 C {lab_pin.sym} 800 -240 0 0 {name=l26 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 800 -180 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 -810 0 0 {name=MINVP w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -295,36 +305,6 @@ C {lab_pin.sym} 1900 -110 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 -140 0 0 {name=CW14 C=15f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 2000 -170 0 0 {name=l65 sig_type=std_logic lab=nw2}
 C {lab_pin.sym} 2000 -110 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 160 0 0 {name=CN1 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1400 130 0 0 {name=l67 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 1400 190 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 160 0 0 {name=CN2 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1500 130 0 0 {name=l69 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 1500 190 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 160 0 0 {name=CN3 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1600 130 0 0 {name=l71 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 1600 190 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 160 0 0 {name=CN4 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 130 0 0 {name=l73 sig_type=std_logic lab=pw1}
-C {lab_pin.sym} 1700 190 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 160 0 0 {name=CN5 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 130 0 0 {name=l75 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 1800 190 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 320 0 0 {name=CN6 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1400 290 0 0 {name=l77 sig_type=std_logic lab=pw2}
-C {lab_pin.sym} 1400 350 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 320 0 0 {name=CN7 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1500 290 0 0 {name=l79 sig_type=std_logic lab=nu1}
-C {lab_pin.sym} 1500 350 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=CN8 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1600 290 0 0 {name=l81 sig_type=std_logic lab=nw1}
-C {lab_pin.sym} 1600 350 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 320 0 0 {name=CN9 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 290 0 0 {name=l83 sig_type=std_logic lab=nu2}
-C {lab_pin.sym} 1700 350 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 320 0 0 {name=CN10 C=230f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 290 0 0 {name=l85 sig_type=std_logic lab=nw2}
-C {lab_pin.sym} 1800 350 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {own p-well on dp1, no back bias} -285 -672 0 0 0.2 0.2 {}
 T {L = 0.5 um gives 90x the weak-inversion current of 0.13 um at ss, 0 C} 330 -672 0 0 0.2 0.2 {}
 T {10 um fingers, since wider ones lose most of their current} -285 -812 0 0 0.2 0.2 {}
@@ -358,16 +338,14 @@ T {1800 um sets the start near 320 mV at ss_cold} 330 388 0 0 0.2 0.2 {}
 T {25 units of 29.2 um, bottom plate on rfp} -285 482 0 0 0.2 0.2 {}
 T {as CN2U, bottom plate on rfn} 400 482 0 0 0.2 0.2 {}
 T {LCPn level 2} -620 410 0 0 0.3 0.3 {}
-T {isolated p-well of the level's NMOS pair} 830 -580 0 0 0.2 0.2 {}
-T {isolated p-well of the level's NMOS pair} 830 -280 0 0 0.2 0.2 {}
+T {isolated p-well of the level's NMOS pair, 51.96 x 12.6 um as drawn} 830 -580 0 0 0.2 0.2 {}
+T {isolated p-well of the level's NMOS pair, 51.96 x 12.6 um as drawn} 830 -280 0 0 0.2 0.2 {}
 T {range_hi inverter, static, so small} 880 -880 0 0 0.2 0.2 {}
 T {shorts LCPp level 2 in the high range} 1170 -800 0 0 0.2 0.2 {}
 T {L = 0.5 um keeps it off at Vgs = 0 in the low range} 1170 -780 0 0 0.2 0.2 {}
 T {shorts LCPn level 2 in the high range} 1170 420 0 0 0.2 0.2 {}
 T {L = 2 um leaks only pA at Vgs = 0 in the low range} 1170 440 0 0 0.2 0.2 {}
 T {Estimated wire loads, removed once the core is drawn} 1360 -400 0 0 0.3 0.3 {}
-T {PMOS n-well to substrate, estimated, as the kit has no device for this junction} 1360 60 0 0 0.3 0.3 {}
-T {230 fF for two wells of 709.5 um2 and 141.5 um, from the deep n-well junction data of the isolbox model} 1360 90 0 0 0.2 0.2 {}
 N -120 -730 -60 -730 {}
 N -60 -730 20 -730 {}
 N 440 -730 460 -730 {}
@@ -424,3 +402,137 @@ C {lab_pin.sym} -100 580 0 1 {name=l907 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 500 580 0 0 {name=l908 sig_type=std_logic lab=rfn}
 T {MOS capacitor beside the MIM, n-well on rfp} -285 592 0 0 0.2 0.2 {}
 T {as MCN2U, n-well on rfn} 400 592 0 0 0.2 0.2 {}
+T {Well junctions, as drawn} 1360 40 0 0 0.3 0.3 {}
+T {n-well to substrate (ddnwpsub, the kit's only n-well junction data)} 1360 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/dantenna.sym} 1400 160 0 0 {name=DJRFP model=ddnwpsub spiceprefix=X ab=777.06p pb=152.64u mf=40
+format="@spiceprefix@name @@d1 @@d0 @model ab=@ab pb=@pb mf=@mf"}
+C {lab_pin.sym} 1400 130 0 0 {name=l901 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 190 0 0 {name=l902 sig_type=std_logic lab=vss}
+T {40 MOS-capacitor wells on rfp} 1415 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/dantenna.sym} 1550 160 0 0 {name=DJRFN model=ddnwpsub spiceprefix=X ab=777.06p pb=152.64u mf=40
+format="@spiceprefix@name @@d1 @@d0 @model ab=@ab pb=@pb mf=@mf"}
+C {lab_pin.sym} 1550 130 0 0 {name=l903 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1550 190 0 0 {name=l904 sig_type=std_logic lab=vss}
+T {40 on rfn} 1565 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/dantenna.sym} 1700 160 0 0 {name=DJBYP model=ddnwpsub spiceprefix=X ab=38.77p pb=25.12u mf=1
+format="@spiceprefix@name @@d1 @@d0 @model ab=@ab pb=@pb mf=@mf"}
+C {lab_pin.sym} 1700 130 0 0 {name=l905 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1700 190 0 0 {name=l906 sig_type=std_logic lab=vss}
+T {MBYPP} 1715 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/dantenna.sym} 1850 160 0 0 {name=DJINV model=ddnwpsub spiceprefix=X ab=10.29p pb=12.84u mf=1
+format="@spiceprefix@name @@d1 @@d0 @model ab=@ab pb=@pb mf=@mf"}
+C {lab_pin.sym} 1850 130 0 0 {name=l907 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1850 190 0 0 {name=l908 sig_type=std_logic lab=vss}
+T {MINVP} 1865 200 0 0 0.15 0.15 {}
+T {Vertical PNP of each gate-tied PMOS well (pnpMPA), one for its drain and one for its source. Its emitter junction} 1360 250 0 0 0.2 0.2 {}
+T {replaces the PSP bottom junction of that diffusion, so the PMOS keep only their perimeters. a = 345 um2 a side, two wells of 709.5 um2 and 141.5 um} 1360 272 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 1420 360 0 0 {name=QMPCAD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1440 330 0 0 {name=l909 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 360 0 1 {name=l910 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1440 390 0 0 {name=l911 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 1420 520 0 0 {name=QMPCAS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1440 490 0 0 {name=l912 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1400 520 0 1 {name=l913 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1440 550 0 0 {name=l914 sig_type=std_logic lab=vss}
+T {MPCA} 1400 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 1550 360 0 0 {name=QMPCBD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1570 330 0 0 {name=l915 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1530 360 0 1 {name=l916 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1570 390 0 0 {name=l917 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 1550 520 0 0 {name=QMPCBS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1570 490 0 0 {name=l918 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1530 520 0 1 {name=l919 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1570 550 0 0 {name=l920 sig_type=std_logic lab=vss}
+T {MPCB} 1530 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 1680 360 0 0 {name=QMPP1AD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1700 330 0 0 {name=l921 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 1660 360 0 1 {name=l922 sig_type=std_logic lab=pw1}
+C {lab_pin.sym} 1700 390 0 0 {name=l923 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 1680 520 0 0 {name=QMPP1AS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1700 490 0 0 {name=l924 sig_type=std_logic lab=dp1}
+C {lab_pin.sym} 1660 520 0 1 {name=l925 sig_type=std_logic lab=pw1}
+C {lab_pin.sym} 1700 550 0 0 {name=l926 sig_type=std_logic lab=vss}
+T {MPP1A} 1660 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 1810 360 0 0 {name=QMPP1BD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1830 330 0 0 {name=l927 sig_type=std_logic lab=pw1}
+C {lab_pin.sym} 1790 360 0 1 {name=l928 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 1830 390 0 0 {name=l929 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 1810 520 0 0 {name=QMPP1BS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1830 490 0 0 {name=l930 sig_type=std_logic lab=dp1}
+C {lab_pin.sym} 1790 520 0 1 {name=l931 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 1830 550 0 0 {name=l932 sig_type=std_logic lab=vss}
+T {MPP1B} 1790 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 1940 360 0 0 {name=QMPP2AD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1960 330 0 0 {name=l933 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 1920 360 0 1 {name=l934 sig_type=std_logic lab=pw2}
+C {lab_pin.sym} 1960 390 0 0 {name=l935 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 1940 520 0 0 {name=QMPP2AS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 1960 490 0 0 {name=l936 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1920 520 0 1 {name=l937 sig_type=std_logic lab=pw2}
+C {lab_pin.sym} 1960 550 0 0 {name=l938 sig_type=std_logic lab=vss}
+T {MPP2A} 1920 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 2070 360 0 0 {name=QMPP2BD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2090 330 0 0 {name=l939 sig_type=std_logic lab=pw2}
+C {lab_pin.sym} 2050 360 0 1 {name=l940 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 2090 390 0 0 {name=l941 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 2070 520 0 0 {name=QMPP2BS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2090 490 0 0 {name=l942 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 2050 520 0 1 {name=l943 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 2090 550 0 0 {name=l944 sig_type=std_logic lab=vss}
+T {MPP2B} 2050 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 2200 360 0 0 {name=QMPN1AD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2220 330 0 0 {name=l945 sig_type=std_logic lab=nu1}
+C {lab_pin.sym} 2180 360 0 1 {name=l946 sig_type=std_logic lab=nw1}
+C {lab_pin.sym} 2220 390 0 0 {name=l947 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 2200 520 0 0 {name=QMPN1AS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2220 490 0 0 {name=l948 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2180 520 0 1 {name=l949 sig_type=std_logic lab=nw1}
+C {lab_pin.sym} 2220 550 0 0 {name=l950 sig_type=std_logic lab=vss}
+T {MPN1A} 2180 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 2330 360 0 0 {name=QMPN1BD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2350 330 0 0 {name=l951 sig_type=std_logic lab=nw1}
+C {lab_pin.sym} 2310 360 0 1 {name=l952 sig_type=std_logic lab=nu1}
+C {lab_pin.sym} 2350 390 0 0 {name=l953 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 2330 520 0 0 {name=QMPN1BS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2350 490 0 0 {name=l954 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2310 520 0 1 {name=l955 sig_type=std_logic lab=nu1}
+C {lab_pin.sym} 2350 550 0 0 {name=l956 sig_type=std_logic lab=vss}
+T {MPN1B} 2310 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 2460 360 0 0 {name=QMPN2AD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2480 330 0 0 {name=l957 sig_type=std_logic lab=nu2}
+C {lab_pin.sym} 2440 360 0 1 {name=l958 sig_type=std_logic lab=nw2}
+C {lab_pin.sym} 2480 390 0 0 {name=l959 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 2460 520 0 0 {name=QMPN2AS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2480 490 0 0 {name=l960 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 2440 520 0 1 {name=l961 sig_type=std_logic lab=nw2}
+C {lab_pin.sym} 2480 550 0 0 {name=l962 sig_type=std_logic lab=vss}
+T {MPN2A} 2440 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 2590 360 0 0 {name=QMPN2BD model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2610 330 0 0 {name=l963 sig_type=std_logic lab=nw2}
+C {lab_pin.sym} 2570 360 0 1 {name=l964 sig_type=std_logic lab=nu2}
+C {lab_pin.sym} 2610 390 0 0 {name=l965 sig_type=std_logic lab=vss}
+C {sg13g2_pr/pnpMPA.sym} 2590 520 0 0 {name=QMPN2BS model=pnpMPA spiceprefix=X a=345p p=1889u ac=354.77p pc=70.74u
+format="@spiceprefix@name @pinlist @model a=@a p=@p ac=@ac pc=@pc"}
+C {lab_pin.sym} 2610 490 0 0 {name=l966 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 2570 520 0 1 {name=l967 sig_type=std_logic lab=nu2}
+C {lab_pin.sym} 2610 550 0 0 {name=l968 sig_type=std_logic lab=vss}
+T {MPN2B} 2570 580 0 0 0.15 0.15 {}

@@ -1,6 +1,6 @@
 * rectifier_core alone on the coil: forced-rail load line, input capacitance and free start-up
 
-.param ctune = {1/((2*3.14159265*carrier_hz)**2*coil_l) - 17.0p}
+.param ctune = {1/((2*3.14159265*carrier_hz)**2*coil_l) - 23.7p}
 .param rs = {2*3.14159265*carrier_hz*coil_l/coil_q}
 .param vforce = 0
 

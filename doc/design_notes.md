@@ -313,3 +313,15 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** in `bash .ci/run` on a clean clone of e351a13 the onset post refused the run at ss_cold: the rail moved 2.28 mV in the last 10 us of the hold. At 0.2 mV/us the rail, whose time constant near the onset is 20 to 30 us, lagged the ramp, overshot to 1.034 V after the shunt passed 100 nA and rang back to 0.996 V with a period of about 25 us.
 - **Cause:** the hold's check compared a 2 us mean of the rail at its end with one 10 us earlier. On the ringing rail the two means fell on either side of the swing at nearly the same level (0.998 V both) and the hold ended after 30 us, while the post judges every carrier cycle of the last 10 us.
 - **Fix:** the check reads five 2 us means that tile the last 10 us and ends the hold only when all five lie within 0.5 mV. At ss_cold the hold then lasted 45 us and gave amp_mv 331.19 mV, start_mv 338.93 mV and pce_pct 49.33 % (signoff sim of onset at ss_cold, extracted core), against 329.46 mV on the 0.1 mV/us ramp.
+
+## A deep n-well on vss passed LVS
+
+- **Seen:** the core drawn with the deep n-wells of its isolated p-wells tied to vss (`set well_tie vss`) passed make check-wells and matched its schematic in Magic's LVS (signoff run of signoff/rectifier_core.toml, lvs only, on a scratch copy with tests/faults/isolbox_tie_vss.patch). On silicon the p-wells on cp and dp1 would forward-bias into the grounded deep n-well.
+- **Cause:** Magic extracts no isolbox, so LVS compares only the NMOS bodies on their lower rails, and check-wells only finds a deep n-well that touches no device. signoff's lvs can't take the isolboxes either: with them in the LVS copy of the schematic it stops with "in the schematic, XXISO2 uses isolbox, which is neither a defined subcircuit nor a device of the kit", although its report notes that the core was extracted by the kit's KLayout deck for its isolbox. Its pex does accept them, but only when the LVS copy holds them too.
+- **Fix:** layout/wells.py adds the diode recognition layer (99/31) and an 'isolbox' text to each nBuLay, and the kit's deck then extracts both isolboxes, each 654.70 um2 and 129.12 um as drawn. The deck never joins nBuLay to the n-well ring, so its isolbox nets float and its own comparison fails on a correctly tied well. make check-isolbox therefore takes the deck's isolboxes and traces each deep n-well through its ring, taps and metal to the port labels (layout/check_isolbox.py). It passes the drawn core and fails the vss tie, which is now a planted fault of the drawn core's configuration (signoff run of signoff/rectifier_core.toml, faults only).
+
+## The well junctions add 6.8 pF to the core's input
+
+- **Seen:** with every drawn well junction in the extracted core, its input capacitance at tt with 350 mV on a 1.0 V rail is 23.7 pF, against 16.9 pF without them, and the core alone carries 40.9 uA at 0 V and 26.2 uA at 1.05 V, against 47.9 and 31.1 uA (make char-core at tt, extracted core). With the junctions as zero-bias capacitors, the form that signoff can simulate, it is 22.0 pF and 44.3 and 28.4 uA (make char-core NETLIST=merged).
+- **Cause:** the 40 MOS-capacitor n-wells on each of rfp and rfn (777.1 um2 and 152.6 um each) put 5.3 pF on each pin at zero bias. Each gate-tied PMOS n-well is the base of the kit's vertical PNP, and the pnpMPA model, fitted on a device with nBuLay under its well, gives 0.97 fF/um2 of collector capacitance, 1.38 pF for the two wells of each switch. Those sit on rfp and rfn (CCR) and on the eight pump nodes. With ddnwpsub, the kit's only plain junction data, the same wells would carry 0.26 pF.
+- **Fix:** the tuning capacitor in benches/coil.inc follows the 23.7 pF. signoff simulates only devices that the LVS copy of the schematic holds, and its lvs reads no isolbox, so the netlist that it simulates carries the junctions as capacitors at zero bias; the diodes, isolboxes and PNPs go into build/extracted/rectifier_core_junctions.spice for the hand-run benches. The onset is then 275.6 mV at tt and 337.4 mV at ss_cold (signoff sim of onset, extracted core with zero-bias junctions).
