@@ -69,7 +69,7 @@ build/layout/rectifier_core.gds: layout/rectifier_core.tcl layout/wells.py
 
 # The LVS copy of the schematic drops the estimated wire loads and the well junctions, which are
 # simulation loads that no layout device matches. signoff's lvs reads no isolbox, so those go too,
-# and check-isolbox compares the isolboxes in the kit's own LVS deck.
+# and make check-isolbox holds the drawn isolboxes to the schematic's.
 build/layout/rectifier_core.spice: build/xschem/rectifier_core.spice
 	@mkdir -p $(@D)
 	grep -v -i -E ' (cparasitic|isolbox|ddnwpsub|pnpmpa) ' $< > $@

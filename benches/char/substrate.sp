@@ -33,7 +33,7 @@ let isub = 0*time
 let pnps = 0
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   let isub = isub - @q.xdut.xcore.xpnp{$n}.qpnpmpa[ic]
-  let pnps = pnps + (length(@q.xdut.xcore.xpnp{$n}.qpnpmpa[ic]) > 0)
+  let pnps = pnps + length(@q.xdut.xcore.xpnp{$n}.qpnpmpa[ic])/length(time)
 end
 meas tran isub_avg avg isub from=35u to=40u > /dev/null
 meas tran isub_peak max isub from=35u to=40u > /dev/null

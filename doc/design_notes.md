@@ -320,8 +320,14 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Cause:** Magic extracts no isolbox, so LVS compares only the NMOS bodies on their lower rails, and check-wells only finds a deep n-well that touches no device. signoff's lvs can't take the isolboxes either: with them in the LVS copy of the schematic it stops with "in the schematic, XXISO2 uses isolbox, which is neither a defined subcircuit nor a device of the kit", although its report notes that the core was extracted by the kit's KLayout deck for its isolbox. Its pex does accept them, but only when the LVS copy holds them too.
 - **Fix:** layout/wells.py adds the diode recognition layer (99/31) and an 'isolbox' text to each nBuLay, and the kit's deck then extracts both isolboxes, each 654.70 um2 and 129.12 um as drawn. The deck never joins nBuLay to the n-well ring, so its isolbox nets float and its own comparison fails on a correctly tied well. make check-isolbox therefore takes the deck's isolboxes and traces each deep n-well through its ring, taps and metal to the port labels (layout/check_isolbox.py). It passes the drawn core and fails the vss tie, which is now a planted fault of the drawn core's configuration (signoff run of signoff/rectifier_core.toml, faults only).
 
-## The well junctions add 6.8 pF to the core's input
+## The well junctions add 7 pF to the core's input
 
-- **Seen:** with every drawn well junction in the extracted core, its input capacitance at tt with 350 mV on a 1.0 V rail is 23.7 pF, against 16.9 pF without them, and the core alone carries 40.9 uA at 0 V and 26.2 uA at 1.05 V, against 47.9 and 31.1 uA (make char-core at tt, extracted core). With the junctions as zero-bias capacitors, the form that signoff can simulate, it is 22.0 pF and 44.3 and 28.4 uA (make char-core NETLIST=merged).
+- **Seen:** with every drawn well junction in the extracted core, its input capacitance at tt with 350 mV on a 1.0 V rail is 23.7 pF on the tank tuned for the earlier 17.0 pF and 23.9 pF on one tuned for 23.7 pF, against 16.9 pF without them. On the second tank the core alone carries 42.3 uA at 0 V and 26.9 uA at 1.05 V, against 47.9 and 31.1 uA before (make char-core at tt, extracted core). With the junctions as zero-bias capacitors, the form that signoff can simulate, it is 22.1 pF, 45.6 and 29.1 uA (make char-core NETLIST=merged at tt).
 - **Cause:** the 40 MOS-capacitor n-wells on each of rfp and rfn (777.1 um2 and 152.6 um each) put 5.3 pF on each pin at zero bias. Each gate-tied PMOS n-well is the base of the kit's vertical PNP, and the pnpMPA model, fitted on a device with nBuLay under its well, gives 0.97 fF/um2 of collector capacitance, 1.38 pF for the two wells of each switch. Those sit on rfp and rfn (CCR) and on the eight pump nodes. With ddnwpsub, the kit's only plain junction data, the same wells would carry 0.26 pF.
-- **Fix:** the tuning capacitor in benches/coil.inc follows the 23.7 pF. signoff simulates only devices that the LVS copy of the schematic holds, and its lvs reads no isolbox, so the netlist that it simulates carries the junctions as capacitors at zero bias; the diodes, isolboxes and PNPs go into build/extracted/rectifier_core_junctions.spice for the hand-run benches. The onset is then 275.6 mV at tt and 337.4 mV at ss_cold (signoff sim of onset, extracted core with zero-bias junctions).
+- **Fix:** the tuning capacitor in benches/coil.inc follows the 23.7 pF, 0.2 pF from the figure on its own tank. signoff simulates only devices that the LVS copy of the schematic holds, and its lvs reads no isolbox, so the netlist that it simulates carries the junctions as capacitors at zero bias. The diodes, isolboxes and PNPs go into build/extracted/rectifier_core_junctions.spice for the hand-run benches. The onset is then 275.6 mV at tt and 337.4 mV at ss_cold (signoff sim of onset, extracted core with zero-bias junctions).
+
+## The CCR's PMOS wells inject into the substrate in the high range
+
+- **Seen:** in the high range at 700 mV the PNPs under the gate-tied PMOS wells carry 128.6 uA into the substrate at ff_hot, averaged over 35 to 40 us, with peaks of 595.7 uA, and 15.5 uA at tt with peaks of 194.4 uA. The rail holds at 1.026 and 1.015 V (make char-substrate at ff_hot and tt, extracted core with its junction devices). At ff_hot the four PNPs of the CCR carry 32.5 to 34.4 uA each, those of LCPn level 1 0.11 to 0.13 uA, and those of LCPp 27 to 41 nA, while the wells of the bypassed LCPn level 2 dip under vss and draw 1.5 uA each from the substrate (scratch copy of the same run with each PNP measured).
+- **Cause:** a CCR PMOS has its drain on one pin and its n-well on the other, so its drain junction is forward-biased by the whole differential swing, up to 0.70 V in the high range, and its source junction on cp nearly as much. The pnpMPA emitter carries 1.66e-19 A/um2 at 27 C, about six times the PSP bottom junction's 2.67e-20 A/um2, and its gain is 1.1, so most of that current leaves through the substrate. The model is fitted on a well over nBuLay, so the figure for these plain wells is uncertain by that factor either way.
+- **Fix:** none yet. The current is lost power against a 5 uA load and a latch-up concern, although the rail stays regulated because the shunt gives up the excess. The candidates are CCR PMOS wells on their sources in the high range, which costs the forward body bias that the low range needs at ss_cold, or a lower high-range amplitude limit. Either moves onset, rail_high, clamp_peak and the stress rows.
