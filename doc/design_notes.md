@@ -324,7 +324,7 @@ The scratch decks above are not kept in the project. The replay runs the referen
 
 - **Seen:** with every drawn well junction in the extracted core, its input capacitance at tt with 350 mV on a 1.0 V rail is 23.7 pF on the tank tuned for the earlier 17.0 pF and 23.9 pF on one tuned for 23.7 pF, against 16.9 pF without them. On the second tank the core alone carries 42.3 uA at 0 V and 26.9 uA at 1.05 V, against 47.9 and 31.1 uA before (make char-core at tt, extracted core). With the junctions as zero-bias capacitors, the form that signoff can simulate, it is 22.1 pF, 45.6 and 29.1 uA (make char-core NETLIST=merged at tt).
 - **Cause:** the 40 MOS-capacitor n-wells on each of rfp and rfn (777.1 um2 and 152.6 um each) put 5.3 pF on each pin at zero bias. Each gate-tied PMOS n-well is the base of the kit's vertical PNP, and the pnpMPA model, fitted on a device with nBuLay under its well, gives 0.97 fF/um2 of collector capacitance, 1.38 pF for the two wells of each switch. Those sit on rfp and rfn (CCR) and on the eight pump nodes. With ddnwpsub, the kit's only plain junction data, the same wells would carry 0.26 pF.
-- **Fix:** the tuning capacitor in benches/coil.inc follows the 23.7 pF, 0.2 pF from the figure on its own tank. signoff simulates only devices that the LVS copy of the schematic holds, and its lvs reads no isolbox, so the netlist that it simulates carries the junctions as capacitors at zero bias. The diodes, isolboxes and PNPs go into build/extracted/rectifier_core_junctions.spice for the hand-run benches. The onset is then 275.6 mV at tt and 337.4 mV at ss_cold (signoff sim of onset, extracted core with zero-bias junctions).
+- **Fix:** the tuning capacitor in benches/coil.inc follows the 23.7 pF, 0.2 pF from the figure on its own tank. signoff simulates only devices that the LVS copy of the schematic holds, and its lvs reads no isolbox, so the netlist that it simulates carries the junctions as capacitors at zero bias. The diodes, isolboxes and PNPs go into build/extracted/rectifier_core_junctions.spice for the hand-run benches. The onset is then 275.6 mV at tt and 337.4 mV at ss_cold (signoff sim of onset, extracted core with zero-bias junctions). With the kit's devices in their place it is 280.2 mV at tt and 345.7 mV at ss_cold, 4.3 mV under the limit, with start_mv 265.7 and 354.1 mV (the decks of those two runs run again by hand on build/extracted/rectifier_core_junctions.spice). At ss_cold the core alone then carries 9.11 uA at 0 V and 6.93 uA at 1.05 V, against 13.6 and 10.1 uA before, and its input capacitance is 21.1 pF (make char-core at ss_cold).
 
 ## The CCR's PMOS wells inject into the substrate in the high range
 
