@@ -207,53 +207,197 @@ N 1020 -210 1820 -210 {}
 N 720 -90 1680 -90 {}
 N 1020 -60 1720 -60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -280 0 0 {name=MR1
-l=18u
+l=4.5u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -280 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 -280 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -280 0 1 {name=lr1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -280 0 0 {name=lr2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -360 0 0 {name=MR2
-l=18u
+l=4.5u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -360 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 -360 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -360 0 1 {name=lr3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -360 0 0 {name=lr4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -440 0 0 {name=MR3
-l=18u
+l=4.5u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -440 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 -440 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -440 0 1 {name=lr5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -440 0 0 {name=lr6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MR4
-l=18u
+l=4.5u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -520 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 -520 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -520 0 1 {name=lr7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -520 0 0 {name=lr8 sig_type=std_logic lab=vss}
+N 1820 -310 1820 -330 {}
+N 1820 -390 1820 -410 {}
+N 1820 -470 1820 -490 {}
+N 1820 -550 1820 -570 {}
+N 1820 -570 1900 -570 {}
+N 1900 -570 1900 -230 {}
+N 1900 -230 1980 -230 {}
+N 1980 -230 1980 -250 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -280 0 0 {name=MR5
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 -280 0 1 {name=lr9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1940 -280 0 0 {name=lr10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -360 0 0 {name=MR6
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 -360 0 1 {name=lr11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1940 -360 0 0 {name=lr12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -440 0 0 {name=MR7
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 -440 0 1 {name=lr13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1940 -440 0 0 {name=lr14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -520 0 0 {name=MR8
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 -520 0 1 {name=lr15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1940 -520 0 0 {name=lr16 sig_type=std_logic lab=vss}
+N 1980 -310 1980 -330 {}
+N 1980 -390 1980 -410 {}
+N 1980 -470 1980 -490 {}
+N 1980 -550 1980 -570 {}
+N 1980 -570 2060 -570 {}
+N 2060 -570 2060 -230 {}
+N 2060 -230 2140 -230 {}
+N 2140 -230 2140 -250 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -280 0 0 {name=MR9
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 -280 0 1 {name=lr17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 -280 0 0 {name=lr18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -360 0 0 {name=MR10
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 -360 0 1 {name=lr19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 -360 0 0 {name=lr20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -440 0 0 {name=MR11
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 -440 0 1 {name=lr21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 -440 0 0 {name=lr22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -520 0 0 {name=MR12
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 -520 0 1 {name=lr23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 -520 0 0 {name=lr24 sig_type=std_logic lab=vss}
+N 2140 -310 2140 -330 {}
+N 2140 -390 2140 -410 {}
+N 2140 -470 2140 -490 {}
+N 2140 -550 2140 -570 {}
+N 2140 -570 2220 -570 {}
+N 2220 -570 2220 -230 {}
+N 2220 -230 2300 -230 {}
+N 2300 -230 2300 -250 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -280 0 0 {name=MR13
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 -280 0 1 {name=lr25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 -280 0 0 {name=lr26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -360 0 0 {name=MR14
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 -360 0 1 {name=lr27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 -360 0 0 {name=lr28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -440 0 0 {name=MR15
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 -440 0 1 {name=lr29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 -440 0 0 {name=lr30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -520 0 0 {name=MR16
+l=4.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 -520 0 1 {name=lr31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 -520 0 0 {name=lr32 sig_type=std_logic lab=vss}
+N 2300 -310 2300 -330 {}
+N 2300 -390 2300 -410 {}
+N 2300 -470 2300 -490 {}
+N 2300 -550 2300 -600 {}
 N 1820 -250 1820 -210 {}
-N 1820 -330 1820 -310 {}
-N 1820 -410 1820 -390 {}
-N 1820 -490 1820 -470 {}
-N 1820 -550 1820 -600 {}
-T {triode string in place
-of a resistor, about
-60 mV at 10 nA} 1880 -440 0 0 0.2 0.2 {}
+T {triode string in place of a resistor, about 60 mV at 10 nA.
+16 short units: with four 18 um units the quasi-static channel
+charge pulled the diffusions between them to -3 V on a fast rail} 1800 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 400 0 0 {name=MND
 l=8u
 w=4u
@@ -678,8 +822,11 @@ m=1
 spiceprefix=X}
 N 5050 70 5050 20 {}
 N 5050 130 5050 600 {}
-T {about 6 us from MHQ turning on
-to the trip, so vref has settled} 5000 400 0 0 0.2 0.2 {}
+T {sets the delay from MHQ turning on to
+the trip, about 1.5 us in a tt start-up.
+The core current is then still about three
+times final, so vref stands 20 to 40 mV
+high and settles over about 10 us} 5000 400 0 0 0.2 0.2 {}
 N 5120 20 5120 -30 {}
 C {devices/lab_pin.sym} 5120 -30 0 1 {name=l70 sig_type=std_logic lab=replica}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5250 100 0 0 {name=MI1N

@@ -313,3 +313,16 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** in `bash .ci/run` on a clean clone of e351a13 the onset post refused the run at ss_cold: the rail moved 2.28 mV in the last 10 us of the hold. At 0.2 mV/us the rail, whose time constant near the onset is 20 to 30 us, lagged the ramp, overshot to 1.034 V after the shunt passed 100 nA and rang back to 0.996 V with a period of about 25 us.
 - **Cause:** the hold's check compared a 2 us mean of the rail at its end with one 10 us earlier. On the ringing rail the two means fell on either side of the swing at nearly the same level (0.998 V both) and the hold ended after 30 us, while the post judges every carrier cycle of the last 10 us.
 - **Fix:** the check reads five 2 us means that tile the last 10 us and ends the hold only when all five lie within 0.5 mV. At ss_cold the hold then lasted 45 us and gave amp_mv 331.19 mV, start_mv 338.93 mV and pce_pct 49.33 % (signoff sim of onset at ss_cold, extracted core), against 329.46 mV on the 0.1 mV/us ramp.
+
+## A stepped high-range start pulled the reference's string to -3 V
+
+- **Seen:** with the high-range emf stepped at once to the value that holds 700 mV (308.7 mV at tt) and no amplitude control, the worst lv pair was 3.81 V, the source and n-well of xref.xmr3, at 0.2 us. The diffusions inside the four-unit triode string swung to -3.24 V (net4), -2.60 V (net3) and -0.61 V (net2) while the rail rose from 0.2 to 0.74 V in steps of 50 to 100 mV at each carrier peak (scratch deck of the stepped start, 40 us, tt, extracted core). The same run at ss_cold gave 3.42 V.
+- **Cause:** the model's, not the circuit's. Each unit was 0.15/18 um with its gate on vss and its n-well on the rail, and the diffusion between two units is about 0.05 um2, a few tenths of a femtofarad. As the rail steps up, the channels invert, and the quasi-static PSP charge model draws part of each channel's new hole charge from the drain terminal at once, so the small node must fall by volts to keep its charge. In silicon that charge arrives along an 18 um channel whose transit time is of the order of a microsecond, and a floating p+ diffusion coupled to a rising n-well can only rise. Three checks agree: the kit's own NQS variant of the same devices (rfmode=1) left net4 at -0.64 V and the worst pair at 1.41 V, the same 72 um of channel split into 8 units still took one node to -0.45 V, and split into 12 or 16 units left every node at or above vss (scratch runs of the first 1.5 us at tt, and at ss_cold and ff_hot for 16 units). A physical swing would not depend on how the channel is cut.
+- **Fix:** the string is 16 units of 0.15/4.5 um, the same channel in shorter pieces, so every unit stays quasi-static at the rail's edges. The reference alone keeps vref at 0.5001 V and its bias outputs at 29.8 nA at tt. The stepped start, now a run of the stress bench, gives vmax_lv_v 1.331, 1.369 and 1.279 V at tt, ss_cold and ff_hot, each on a core device at the carrier's peaks, and the rail peaks at 1.215, 1.242 and 1.191 V (signoff sim of stress, extracted core).
+
+## vref was still moving when ready_b fell
+
+- **Seen:** in the low-range start-up at tt ready_b falls at 5.6 us with the rail at 1.09 V. vref jumps from 0.507 to 0.605 V within 0.3 us, is 0.536 V 2 us later and 0.520 V 5 us later, so the rail rides at 1.02 to 1.03 V for about 10 us (scratch copy of the startup bench with its emf of 51.36 mV, extracted core; signoff sim of startup at tt prints vref_peak_v = 0.605 V).
+- **Cause:** two parts, separated by moving the input pairs to an ideal 0.5 V in scratch copies of the same run. With only the OTA's input on the ideal source the jump is still there (0.613 V). With the comparator's input there as well it is gone (0.544 V at most), so the jump is charge from the comparator's tail as its hold releases, and the OTA's tail switch adds almost nothing. The slower part is the reference's own: with both inputs on the ideal source vref is 0.532 V 2 us and 0.518 V 5 us after ready_b, as before. The start-up device must lift ngate to about 0.63 V (0.47 V settled) before MN3 can pull pgate's 170 um2 of mirror gates down, so the core current overshoots and ready_b falls with the bias at about three times its final value (294 % in benches/char/reference.sp at tt). The core then relaxes with a time constant of about 5 us, and vref follows the excess at about 65 mV per e-fold of bias current, because the PMOS side of the core settles later than the NMOS side and the hv device of the threshold pair carries the difference.
+- **Tried:** the start-up device at 6, 8 and 12 um instead of 4 um cut the overshoot of vref (0.553 V to 0.541, 0.532 and 0.521 V) but moved ready_b from 6.8 to 7.5, 8.8 and 12.2 us and vref's settling within 2 % from 14.8 to 15.3, 15.8 and 16.8 us. Without CPG nothing changed. Smaller gates on ngate and pgate (MNY as one 1/8 um device, MPX 1/8 um, MPV 1/2 um) brought the 2 % settling to 9.5 us, but ready_b came earlier with it, vref moved to 0.5145 V, and the matching of the vref branch would need the mismatch run again (scratch runs of the reference alone on a rail ramped to 1.0 V in 4 us, tt). A second start-up device, an lv NMOS pulling pgate down while an inverter on alive reads the core as dead, raised alive at 3 us before ngate had moved, and the core then crept up from a few nanoamperes for more than 50 us (same deck). None was kept.
+- **Fix:** none in this round. The rail holds its band through the plateau at every corner, and the comment on CREP now states what ready_b waits for. A faster core needs less gate area on pgate and ngate or more core current, which is a change to the reference's matching and quiescent budget.

@@ -1,6 +1,6 @@
 # Reference at the three corners
 
-The core is a weak-inversion beta multiplier. Its PTAT pair is an lv PMOS diode against eight parallel units, and the source degeneration is a string of four long, narrow lv PMOS devices in triode with their gates at vss, so the core holds no resistor. The NMOS side of the core and every current output are sg13_hv devices, which leak nothing at zero gate voltage.
+The core is a weak-inversion beta multiplier. Its PTAT pair is an lv PMOS diode against eight parallel units, and the source degeneration is a string of sixteen narrow lv PMOS units (0.15/4.5 um) in triode with their gates at vss, so the core holds no resistor. The NMOS side of the core and every current output are sg13_hv devices, which leak nothing at zero gate voltage.
 
 vref is the gate-source difference of an sg13_hv PMOS and an sg13_lv PMOS that share a source node and run at current densities a few hundred to 1 apart. The threshold difference of the two PMOS types tracks closely between ss and ff in the models, and the density ratio adds the PTAT term that cancels its temperature coefficient near 0.5 V. A PMOS follower closes a loop around the lv device and drives vref.
 
@@ -12,23 +12,25 @@ Start-up and ready_b work as follows:
 
 ## Results
 
-All figures below come from benches/char/reference.sp, run on the netlist that xschem writes from xschem/reference.sch. The supply ramps from 0 V to 1.0 V in 10 us, is held until 60 us, and then steps to 0.9 V and 1.1 V. Each output drives a diode-connected 1u/10u lv PMOS at vdd.
+All figures below come from benches/char/reference.sp, run by hand on the netlist that xschem writes from xschem/reference.sch, with the string of sixteen units. The supply ramps from 0 V to 1.0 V in 10 us, is held until 60 us, and then steps to 0.9 V and 1.1 V. Each output drives a diode-connected 1u/10u lv PMOS at vdd.
 
 | Figure | tt, 37 C | ss_cold, 0 C | ff_hot, 70 C |
 |---|---|---|---|
-| vref at 1.0 V (V) | 0.5000 | 0.4997 | 0.5003 |
-| vref at 0.9 V (V) | 0.4979 | 0.4973 | 0.4987 |
-| vref at 1.1 V (V) | 0.5018 | 0.5018 | 0.5010 |
-| largest deviation from 0.500 V (%) | 0.41 | 0.54 | 0.27 |
-| own vdd current at 1.0 V (nA) | 47.5 | 41.0 | 49.1 |
-| ibias_ota and ibias_cmp, each (nA) | 29.8 | 26.7 | 23.8 |
-| vref at 95 % of final (us) | 10.7 | 11.6 | 8.9 |
-| ready_b falls (us) | 10.8 | 12.3 | 9.3 |
-| bias current when ready_b falls (% of final) | 275 | 243 | 260 |
+| vref at 1.0 V (V) | 0.5001 | 0.4999 | 0.5009 |
+| vref at 0.9 V (V) | 0.4981 | 0.4975 | 0.4993 |
+| vref at 1.1 V (V) | 0.5017 | 0.5019 | 0.5013 |
+| largest deviation from 0.500 V (%) | 0.39 | 0.51 | 0.26 |
+| own vdd current at 1.0 V (nA) | 81.2 | 72.0 | 75.6 |
+| ibias_ota and ibias_cmp, each (nA) | 29.8 | 26.6 | 24.0 |
+| vref at 95 % of final (us) | 10.9 | 11.6 | 9.0 |
+| ready_b falls (us) | 11.0 | 12.8 | 9.5 |
+| bias current when ready_b falls (% of final) | 294 | 233 | 280 |
+| vref's peak (V) | 0.537 | 0.536 | 0.546 |
+| vref within 2 % from (us) | 18.6 | 19.1 | 19.0 |
 
-Over the three corners and the supply range, vref stays between 0.4973 V and 0.5018 V, which is within 0.6 % of nominal. The own current excludes the two ibias currents, which are counted in the load cells.
+Over the three corners and the supply range, vref stays between 0.4975 V and 0.5019 V, which is within 0.51 % of nominal. The four-unit string of 0.15/18 um gave the same figures within 0.1 mV and 0.5 %. The own current excludes the two ibias currents, which are counted in the load cells.
 
-During start-up, vref overshoots to 0.54 to 0.55 V between 10 us and 12 us at every corner and is back within 2 % by about 17 us. The bias current also overshoots after the start-up pulse, so it is above its final value when ready_b falls. Because of the delay on ready_b, the hold is released only once vref is within about 3 % of its final value.
+During start-up, vref overshoots to 0.536 to 0.546 V between 10 us and 13 us and is within 2 % only from about 19 us. The bias current also overshoots after the start-up pulse and is 2.3 to 2.9 times its final value when ready_b falls, so ready_b falls close to vref's peak: vref is then 0.6 % low at tt, still rising, and 6 to 7 % high at ss_cold and ff_hot.
 
 ## ready_b on a slow rail
 
