@@ -1,4 +1,4 @@
-* beiloft device stress: high range with load steps and a fade, then low range
+* beiloft device stress: high range with load steps and a fade, a stepped high-range start, then low range
 .include $ROOT/cir/beiloft.spice
 .include $ROOT/benches/coil.inc
 .include $ROOT/benches/agc.inc
@@ -8,7 +8,10 @@
 * down to a tenth in 2 us at 80 us, holds it for 20 us and brings it back in
 * 2 us. In the low range a dip takes the emf down to a tenth for 5 us at 60 us,
 * so the rail sags to about 0.7 V and comes back at the slope of a low-range
-* start-up, and pgood is judged on that dip.
+* start-up, and pgood is judged on that dip. The stepped start takes the
+* envelope that the amplitude control held at 55 us in the first run, so the
+* carrier switches on at the emf that holds amp_high and rings up in the tank's
+* own time, with no control.
 vampset ampset 0 dc {amp_high}
 vagcon agcon 0 pwl(0 0 10n 1 55u 1 55.01u 0)
 venvfix envfix 0 dc 0
@@ -37,13 +40,37 @@ let vin = v(rfp) - v(rfn)
 meas tran amp_high_end max vin from=54u to=55u
 let amp_high_mv = amp_high_end*1000
 echo "amp_high_mv = $&amp_high_mv"
+meas tran emf_high avg v(env) from=54u to=55u
+set emf_high_s = "$&emf_high"
 wrdata fade.dat v(vout) v(pgood)
+destroy all
+
+* STEPPED HIGH-RANGE START
+alter @vagcon[pwl] = [ 0 0 1 0 ]
+alter venvfix = $emf_high_s
+alter @vfade[pwl] = [ 0 1 1 1 ]
+alter @vstep[pwl] = [ 0 1 1 1 ]
+tran 5n 40u 0 2n
+write stress_step.raw
+let vin = v(rfp) - v(rfn)
+meas tran vpeak_step max v(vout)
+meas tran amp_step_peak max vin
+meas tran amp_step_end max vin from=39u to=40u
+let emf_step_mv = $emf_high_s*1000
+let amp_step_peak_mv = amp_step_peak*1000
+let amp_step_mv = amp_step_end*1000
+echo "emf_step_mv = $&emf_step_mv"
+echo "amp_step_peak_mv = $&amp_step_peak_mv"
+echo "amp_step_mv = $&amp_step_mv"
+echo "vpeak_v = $&vpeak_step"
 destroy all
 
 * LOW RANGE AT AMP_LOW FROM 0 V, WITH THE DIP
 alter rstraphi = 1e12
 alter rstraplo = 1
 alter vampset = $&amp_low_c
+alter @vagcon[pwl] = [ 0 0 10n 1 55u 1 55.01u 0 ]
+alter venvfix = 0
 alter @vfade[pwl] = [ 0 1 60u 1 61u 0.1 65u 0.1 66u 1 ]
 alter @vstep[pwl] = [ 0 1 1 1 ]
 tran 5n 100u 0 2n
