@@ -126,6 +126,7 @@ def measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz):
         rail_settled = False
     result["vref_v"] = settled(time, vref, "vref")
     result["vpeak_v"] = float(vout.max())
+    result["vref_peak_v"] = float(vref.max())
     # A rail hung at 0.51 V still reaches 95 % of its own settled value at once,
     # so a rail counts as started only once it has been inside the band.
     if rail_settled:
@@ -227,7 +228,7 @@ def main(argv=None):
     vin = data.column(args.vin) if args.vin else data.column(args.rfp) - data.column(args.rfn)
     result = measure_startup(time, vout, vref, pgood, ready_b, vin, carrier_hz)
 
-    for name in ("t95_us", "ref_t95_us", "vout_v", "vref_v", "vpeak_v"):
+    for name in ("t95_us", "ref_t95_us", "vout_v", "vref_v", "vpeak_v", "vref_peak_v"):
         wave.emit(name, result[name])
     if result["pgood_rail_v"] is None:
         wave.note("startup.py: pgood never rises")

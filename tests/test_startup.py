@@ -41,11 +41,15 @@ def amplitude_steps(levels):
     return amplitude
 
 
+def reference_rise(time):
+    return 0.5 * (1.0 - np.exp(-time / TAU_REF))
+
+
 def write_startup(path, duration=50e-6, rail=rail_rise, dips=(), pgood_at=20e-6, ready_at=12e-6,
-                  amplitude=amplitude_steps([]), ripple=0.0):
+                  amplitude=amplitude_steps([]), ripple=0.0, reference=reference_rise):
     time = timeline(duration)
     vout = rail(time) + sum(shape(time) for shape in dips)
-    vref = 0.5 * (1.0 - np.exp(-time / TAU_REF))
+    vref = reference(time)
     pgood = np.where(time >= pgood_at, vout, 0.0) if pgood_at is not None else 0.02 * vout
     ready_b = np.where(time < ready_at, vout, 0.0)
     vin = amplitude(time) * np.sin(2 * math.pi * CARRIER * time)
@@ -86,6 +90,7 @@ def test_known_start_up(tmp_path, capsys):
     settled = 1.0 - math.exp(-50e-6 / TAU_RAIL)
     assert figures["vout_v"] == pytest.approx(settled, abs=2e-4)
     assert figures["vref_v"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["vref_peak_v"] == pytest.approx(0.5, abs=1e-4)
     assert figures["t95_us"] == pytest.approx(1e6 * TAU_RAIL * math.log(20), abs=0.05)
     assert figures["ref_t95_us"] == pytest.approx(1e6 * TAU_REF * math.log(20), abs=0.05)
     assert figures["pgood_rail_v"] == pytest.approx(rail_rise(20e-6), abs=3e-3)
@@ -171,6 +176,18 @@ def test_rail_peak_in_either_order(tmp_path, capsys, first, second):
     code, figures, err = call([path], capsys)
     assert code == 0, err
     assert figures["vpeak_v"] == pytest.approx(1.15, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.10, 0.04), (0.04, 0.10)])
+def test_reference_peak_in_either_order(tmp_path, capsys, first, second):
+    def reference(time):
+        bumps = first * np.exp(-((time - 15e-6) / 1e-6) ** 2) + second * np.exp(-((time - 30e-6) / 1e-6) ** 2)
+        return reference_rise(time) + bumps
+    path = write_startup(tmp_path / "run.txt", reference=reference)
+    code, figures, err = call([path], capsys)
+    assert code == 0, err
+    assert figures["vref_peak_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["vref_v"] == pytest.approx(0.5, abs=1e-4)
 
 
 def test_dead_reference_gets_a_failing_rise_time(tmp_path, capsys):
@@ -373,5 +390,5 @@ def test_script_runs_from_the_root(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines() if " = " in line]
-    assert names == ["t95_us", "ref_t95_us", "vout_v", "vref_v", "vpeak_v", "pgood_rail_v",
+    assert names == ["t95_us", "ref_t95_us", "vout_v", "vref_v", "vpeak_v", "vref_peak_v", "pgood_rail_v",
                      "rail_min_after_ready_v", "amp_min_mv"]
