@@ -316,7 +316,7 @@ The scratch decks above are not kept in the project. The replay runs the referen
 
 ## A stepped high-range start pulled the reference's string to -3 V
 
-- **Seen:** with the high-range emf stepped at once to the value that holds 700 mV (308.7 mV at tt) and no amplitude control, the worst lv pair was 3.81 V, the source and n-well of xref.xmr3, at 0.2 us. The diffusions inside the four-unit triode string swung to -3.24 V (net4), -2.60 V (net3) and -0.61 V (net2) while the rail rose from 0.2 to 0.74 V in steps of 50 to 100 mV at each carrier peak (scratch deck of the stepped start, 40 us, tt, extracted core). The same run at ss_cold gave 3.42 V.
+- **Seen:** with the high-range emf stepped at once to the value that holds 700 mV (308.7 mV at tt) and no amplitude control, the worst lv pair was 3.81 V, the source and n-well of xref.xmr3, at 0.2 us. The diffusions inside the four-unit triode string swung to -3.24 V (net4), -2.60 V (net3) and -0.61 V (net2) while the rail rose from 0.2 to 0.74 V in steps of 50 to 100 mV at each carrier peak (scratch deck of the stepped start, 40 us, tt, extracted core). Its first 1.5 us at ss_cold gave 3.42 V.
 - **Cause:** the model's, not the circuit's. Each unit was 0.15/18 um with its gate on vss and its n-well on the rail, and the diffusion between two units is about 0.05 um2, a few tenths of a femtofarad. As the rail steps up, the channels invert, and the quasi-static PSP charge model draws part of each channel's new hole charge from the drain terminal at once, so the small node must fall by volts to keep its charge. In silicon that charge arrives along an 18 um channel whose transit time is of the order of a microsecond, and a floating p+ diffusion coupled to a rising n-well can only rise. Three checks agree: the kit's own NQS variant of the same devices (rfmode=1) left net4 at -0.64 V and the worst pair at 1.41 V, the same 72 um of channel split into 8 units still took one node to -0.45 V, and split into 12 or 16 units left every node at or above vss (scratch runs of the first 1.5 us at tt, and at ss_cold and ff_hot for 16 units). A physical swing would not depend on how the channel is cut.
 - **Fix:** the string is 16 units of 0.15/4.5 um, the same channel in shorter pieces, so every unit stays quasi-static at the rail's edges. The reference alone keeps vref at 0.5001 V and its bias outputs at 29.8 nA at tt. The stepped start, now a run of the stress bench, gives vmax_lv_v 1.331, 1.369 and 1.279 V at tt, ss_cold and ff_hot, each on a core device at the carrier's peaks, and the rail peaks at 1.215, 1.242 and 1.191 V (signoff sim of stress, extracted core).
 
