@@ -331,3 +331,16 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** in the high range at 700 mV the PNPs under the gate-tied PMOS wells carry 128.6 uA into the substrate at ff_hot, averaged over 35 to 40 us, with peaks of 595.7 uA, and 15.5 uA at tt with peaks of 194.4 uA. The rail holds at 1.026 and 1.015 V (make char-substrate at ff_hot and tt, extracted core with its junction devices). At ff_hot the four PNPs of the CCR carry 32.5 to 34.4 uA each, those of LCPn level 1 0.11 to 0.13 uA, and those of LCPp 27 to 41 nA, while the wells of the bypassed LCPn level 2 dip under vss and draw 1.5 uA each from the substrate (scratch copy of the same run with each PNP measured).
 - **Cause:** a CCR PMOS has its drain on one pin and its n-well on the other, so its drain junction is forward-biased by the whole differential swing, up to 0.70 V in the high range, and its source junction on cp nearly as much. The pnpMPA emitter carries 1.66e-19 A/um2 at 27 C, about six times the PSP bottom junction's 2.67e-20 A/um2, and its gain is 1.1, so most of that current leaves through the substrate. The model is fitted on a well over nBuLay, so the figure for these plain wells is uncertain by that factor either way.
 - **Fix:** none yet. The current is lost power against a 5 uA load and a latch-up concern, although the rail stays regulated because the shunt gives up the excess. The candidates are CCR PMOS wells on their sources in the high range, which costs the forward body bias that the low range needs at ss_cold, or a lower high-range amplitude limit. Either moves onset, rail_high, clamp_peak and the stress rows.
+
+## A stepped high-range start pulled the reference's string to -3 V
+
+- **Seen:** with the high-range emf stepped at once to the value that holds 700 mV (308.7 mV at tt) and no amplitude control, the worst lv pair was 3.81 V, the source and n-well of xref.xmr3, at 0.2 us. The diffusions inside the four-unit triode string swung to -3.24 V (net4), -2.60 V (net3) and -0.61 V (net2) while the rail rose from 0.2 to 0.74 V in steps of 50 to 100 mV at each carrier peak (scratch deck of the stepped start, 40 us, tt, extracted core). Its first 1.5 us at ss_cold gave 3.42 V.
+- **Cause:** the model's, not the circuit's. Each unit was 0.15/18 um with its gate on vss and its n-well on the rail, and the diffusion between two units is about 0.05 um2, a few tenths of a femtofarad. As the rail steps up, the channels invert, and the quasi-static PSP charge model draws part of each channel's new hole charge from the drain terminal at once, so the small node must fall by volts to keep its charge. In silicon that charge arrives along an 18 um channel whose transit time is of the order of a microsecond, and a floating p+ diffusion coupled to a rising n-well can only rise. Three checks agree: the kit's own NQS variant of the same devices (rfmode=1) left net4 at -0.64 V and the worst pair at 1.41 V, the same 72 um of channel split into 8 units still took one node to -0.45 V, and split into 12 or 16 units left every node at or above vss (scratch runs of the first 1.5 us at tt, and at ss_cold and ff_hot for 16 units). A physical swing would not depend on how the channel is cut.
+- **Fix:** the string is 16 units of 0.15/4.5 um, the same channel in shorter pieces, so every unit stays quasi-static at the rail's edges. The reference alone keeps vref at 0.5001 V and its bias outputs at 29.8 nA at tt. The stepped start, now a run of the stress bench, gives vmax_lv_v 1.331, 1.369 and 1.279 V at tt, ss_cold and ff_hot, each on a core device at the carrier's peaks, and the rail peaks at 1.215, 1.242 and 1.191 V (signoff sim of stress, extracted core).
+
+## vref was still moving when ready_b fell
+
+- **Seen:** in the low-range start-up at tt ready_b falls at 5.6 us with the rail at 1.09 V. vref jumps from 0.507 to 0.605 V within 0.3 us, is 0.536 V 2 us later and 0.520 V 5 us later, so the rail rides at 1.02 to 1.03 V for about 10 us (scratch copy of the startup bench with its emf of 51.36 mV, extracted core; signoff sim of startup at tt prints vref_peak_v = 0.605 V).
+- **Cause:** two parts, separated by moving the input pairs to an ideal 0.5 V in scratch copies of the same run. With only the OTA's input on the ideal source the jump is still there (0.613 V). With the comparator's input there as well it is gone (0.544 V at most), so the jump comes through the comparator's input pair as its hold releases, and the OTA's tail switch adds almost nothing. Holding the comparator's tail switch on took the jump only to 0.581 V, so most of it comes from the first stage's own release rather than from the tail. The slower part is the reference's own: with both inputs on the ideal source vref is 0.532 V 2 us and 0.518 V 5 us after ready_b, as before. The start-up device must lift ngate to about 0.63 V (0.47 V settled) before MN3 can pull pgate's 170 um2 of mirror gates down, so the core current overshoots and ready_b falls with the bias at about three times its final value (294 % in benches/char/reference.sp at tt). The core then relaxes with a time constant of about 5 us, and vref follows the excess at about 65 mV per e-fold of bias current, because the PMOS side of the core settles later than the NMOS side and the hv device of the threshold pair carries the difference.
+- **Tried:** the start-up device at 6, 8 and 12 um instead of 4 um cut the overshoot of vref (0.553 V to 0.541, 0.532 and 0.521 V) but moved ready_b from 6.8 to 7.5, 8.8 and 12.2 us and vref's settling within 2 % from 14.8 to 15.3, 15.8 and 16.8 us. Without CPG nothing changed. Smaller gates on ngate and pgate (MNY as one 1/8 um device, MPX 1/8 um, MPV 1/2 um) brought the 2 % settling to 9.5 us, but ready_b came earlier with it, vref moved to 0.5145 V, and the matching of the vref branch would need the mismatch run again (scratch runs of the reference alone on a rail ramped to 1.0 V in 4 us, tt). A second start-up device, an lv NMOS pulling pgate down while an inverter on alive reads the core as dead, raised alive at 3 us before ngate had moved, and the core then crept up from a few nanoamperes for more than 50 us (same deck). None was kept.
+- **Fix:** none in this round. The rail holds its band through the plateau at every corner, and the comment on CREP now states what ready_b waits for. A faster core needs less gate area on pgate and ngate or more core current, which is a change to the reference's matching and quiescent budget.
