@@ -21,7 +21,7 @@ bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 * SAVED VECTORS
 * build/iq_probes.inc holds the device currents of the blocks that count as
 * quiescent, written from the netlists by meas/iq.py --emit.
-.save v(vout) v(pgood) v(rfp) v(rfn) v(env) v(xdut.vref) v(xdut.ready_b)
+.save v(vout) v(pgood) v(rfp) v(rfn) v(env) v(ampset) v(xdut.vref) v(xdut.ready_b)
 
 .control
 set num_threads=1
