@@ -15,11 +15,11 @@ ibias ibias 0 30n
 vmeas vdd vcell 0
 xcmp vcell 0 sense vref ibias hold out comparator
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=20 chgtol=1e-13
 
 .control
 set num_threads=1
-tran 100n 640u
+tran 100n 640u 0 50n
 let tend = time[length(time) - 1]
 let half = v(out) - 0.5*v(vdd)
 
