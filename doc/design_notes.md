@@ -313,3 +313,28 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** in `bash .ci/run` on a clean clone of e351a13 the onset post refused the run at ss_cold: the rail moved 2.28 mV in the last 10 us of the hold. At 0.2 mV/us the rail, whose time constant near the onset is 20 to 30 us, lagged the ramp, overshot to 1.034 V after the shunt passed 100 nA and rang back to 0.996 V with a period of about 25 us.
 - **Cause:** the hold's check compared a 2 us mean of the rail at its end with one 10 us earlier. On the ringing rail the two means fell on either side of the swing at nearly the same level (0.998 V both) and the hold ended after 30 us, while the post judges every carrier cycle of the last 10 us.
 - **Fix:** the check reads five 2 us means that tile the last 10 us and ends the hold only when all five lie within 0.5 mV. At ss_cold the hold then lasted 45 us and gave amp_mv 331.19 mV, start_mv 338.93 mV and pce_pct 49.33 % (signoff sim of onset at ss_cold, extracted core), against 329.46 mV on the 0.1 mV/us ramp.
+
+## The comparator's rising threshold sat under 0.90 V
+
+- **Seen:** on the comparator alone the slow-ramp rising threshold was 0.889 V at tt, 0.895 V at ss_cold and 0.875 V at ff_hot, with the falling one at 0.841, 0.851 and 0.823 V (benches/char/comparator.sp on the schematic of 7cddee1). The bench's hold check printed out_after_hold_v = 0.89 V at tt and ff_hot, because its 0.89 V rest was no longer inside the hysteresis. On an ideal rail rising at 0.018 V/us through the reference, divider, OTA, shunt and comparator, pgood rose at 0.868 V, 2 us after ready_b fell at 0.832 V (scratch replay at tt).
+- **Cause:** seven vref units against four sense units put the trip about 20 mV under vref at sense, and the hysteresis current then lowered only the falling edge. The start-up bench hid it, since its rail is already near 1.0 V when ready_b falls. On a slow rail the release of the comparator's tail kicked vref up by 20 mV and sense by 14 mV on top of that (note "pgood asserts early on a slow carrier rise").
+- **Fix:** the comparator below. Its rising threshold is 0.925, 0.925 and 0.923 V and its falling one 0.844, 0.855 and 0.831 V at tt, ss_cold and ff_hot, on a 0.05 V/us ramp 0.934, 0.938 and 0.930 V up and 0.803, 0.797 and 0.803 V down (benches/char/comparator.sp at 2f4ed27, schematic).
+
+## The comparator drew 214 nA of the quiescent current
+
+- **Seen:** quiescent 469 nA at tt, of which the comparator took 214 nA (signoff sim of startup at tt, 7cddee1, extracted core, meas/iq.py block by block).
+- **Cause:** a 120 nA tail, a 37 nA hysteresis current and a 30 nA second-stage load all flowed in the good state, where the settled rail keeps the flag.
+- **Fix:** the tail is 40 nA and is never cut. A second source adds 200 nA while the flag is bad, so the rising edge keeps its speed, and it is off while good. The hysteresis comes from five extra vref units that a switch (MSX) connects to the output node while good, instead of from a current. The second stage pulls up through an hv PMOS (MP8) whose gate is the first stage's output, so it draws nothing in either settled state. The logic devices that are off in the good state are 1 um long. hold still empties the first stage's output (MRST), so the state restarts bad. The comparator draws 75.9 nA and the quiescent row comes to 331.2 nA (reference 83.2, divider 90.2, OTA 81.9), with pgood first asserted at 1.075 V (signoff sim of startup at tt, 2f4ed27, extracted core). At the crossings it is 386.3 nA at ff_cold (comparator 84.5 nA) and 349.6 nA at sf_37, against 537 and 498 nA before (signoff sim of benches/crossings.toml startup, 2f4ed27, extracted core).
+- **Seen next:** the first version with MP8 as an lv PMOS drew 110 nA at ff_hot on the comparator bench, 29 nA of it through MP8, because the first stage's output sits at the tail, only 0.35 V under the rail. The hv PMOS cut that to about 1 nA.
+
+## vref rose under the comparator on a fast return
+
+- **Seen:** with the new comparator fed straight from vref, pgood returned after the low-range dip at 0.974 V at tt and 1.008 V at ff_hot, and vref rose from 0.498 to 0.546 V while the rail came back at ff_hot (scratch replay of the stress rails of 7cddee1). With the OTA's vref input moved to an ideal copy of vref, vref rose only to 0.516 V and pgood returned at 0.960 V. With the comparator's moved instead, vref still reached 0.541 V. A tail boost of 400 nA instead of 200 nA gained 1 mV.
+- **Cause:** the OTA's 48 um2 input pair moves vref most. The comparator's delay adds about 30 mV of rail at 0.37 V/us.
+- **Fix:** the comparator takes vref through its own filter, ten rhigh units (about 1.9 Mohm) into a 10u/10u lv PMOS gate held in accumulation, so the rise of vref during a return reaches its pair about 1.5 us late, and the pair's own push stays on the filter node. The input units are 1u/0.5u. The stress bench then gives pgood_rise 0.946, 0.938 and 0.956 V and pgood_fall 0.822, 0.829 and 0.793 V at tt, ss_cold and ff_hot, with clamp_peak 1.385, 1.333 and 1.358 V (signoff sim of stress, 2f4ed27, extracted core). On the slow carrier rise pgood first rises at 0.920 V (low range) and 0.915 V (high range) at tt, 4.6 and 11.8 us after ready_b falls at 0.841 and 0.796 V (envelope bench stopped at 260 and 200 us, tt, 2f4ed27, extracted core). The OTA still moves vref, so a stiffer vref will widen these margins.
+
+## The comparator bench lost its time step at the hold edge
+
+- **Seen:** benches/char/comparator.sp stopped with "timestep too small" at 315.4 us, on the rising edge of hold, at tt and at ss_cold, for two of the trial comparators. Its slow-ramp figures were then missing.
+- **Cause:** not found. The run passes with a 20 ns step limit, with gmin at 1e-15, or with MSX's n-well on vdd instead of the tail, so it looks like a solver hazard and not a circuit fault.
+- **Fix:** the bench uses the solver options of the sign-off runs (trtol=20, chgtol=1e-13) and a 50 ns step limit on its slow ramp, and MSX's n-well is on vdd.
