@@ -34,7 +34,7 @@ N 40 -250 40 -300 {}
 N 40 -300 40 -360 {}
 N -200 -250 40 -250 {}
 N 40 -360 1740 -360 {}
-T {TAIL} 240 -620 0 0 0.3 0.3 {}
+T {TAIL} 240 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=MPTB
 l=10u
 w=20u
@@ -59,7 +59,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 280 -210 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 -210 0 0 {name=l6 sig_type=std_logic lab=good}
 T {200 nA more while the flag is bad, so a fast rail
-gets a fast rising edge, and none while good} 120 -560 0 0 0.2 0.2 {}
+gets a fast rising edge, and none while good} 240 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=MPT
 l=10u
 w=4u
