@@ -324,7 +324,7 @@ The scratch decks above are not kept in the project. The replay runs the referen
 
 - **Seen:** quiescent 469 nA at tt, of which the comparator took 214 nA (signoff sim of startup at tt, 7cddee1, extracted core, meas/iq.py block by block).
 - **Cause:** a 120 nA tail, a 37 nA hysteresis current and a 30 nA second-stage load all flowed in the good state, where the settled rail keeps the flag.
-- **Fix:** the tail is 40 nA and is never cut. A second source adds 200 nA while the flag is bad, so the rising edge keeps its speed, and it is off while good. The hysteresis comes from five extra vref units that a switch (MSX) connects to the output node while good, instead of from a current. The second stage pulls up through an hv PMOS (MP8) whose gate is the first stage's output, so it draws nothing in either settled state. The logic devices that are off in the good state are 1 um long. hold still empties the first stage's output (MRST), so the state restarts bad. The comparator draws 75.9 nA and the quiescent row comes to 331.2 nA (reference 83.2, divider 90.2, OTA 81.9), with pgood first asserted at 1.075 V (signoff sim of startup at tt, 2f4ed27, extracted core). At the crossings it is 386.3 nA at ff_cold (comparator 84.5 nA) and 349.6 nA at sf_37, against 537 and 498 nA before (signoff sim of benches/crossings.toml startup, 2f4ed27, extracted core).
+- **Fix:** the tail is 40 nA and is never cut. A second source adds 200 nA while the flag is bad, so the rising edge keeps its speed, and it is off while good. The hysteresis comes from five extra vref units that a switch (MSX) connects to the output node while good, instead of from a current. The second stage pulls up through an hv PMOS (MP8) whose gate is the first stage's output, so it draws nothing in either settled state. The logic devices that are off in the good state are 1 um long. hold still empties the first stage's output (MRST), so the state restarts bad. The comparator draws 75.9 nA and the quiescent row comes to 331.2 nA (reference 83.2, divider 90.2, OTA 81.9), with pgood first asserted at 1.075 V (signoff sim of startup at tt, 2f4ed27, extracted core). At the crossings it is 386.3 nA at ff_cold (comparator 84.5 nA), 349.6 nA at sf_37, 308.2 nA at fs_37, 284.5 nA at ss_hot, 317.8 nA at ss_cold_bcs and 291.5 nA at ff_hot_wcs, against 537 and 498 nA at ff_cold and sf_37 before, and pgood first asserts at 0.923 V at ff_hot_wcs, the lowest of them (signoff sim of benches/crossings.toml startup, 2f4ed27, extracted core).
 - **Seen next:** the first version with MP8 as an lv PMOS drew 110 nA at ff_hot on the comparator bench, 29 nA of it through MP8, because the first stage's output sits at the tail, only 0.35 V under the rail. The hv PMOS cut that to about 1 nA.
 
 ## vref rose under the comparator on a fast return
