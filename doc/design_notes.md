@@ -344,3 +344,28 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Cause:** two parts, separated by moving the input pairs to an ideal 0.5 V in scratch copies of the same run. With only the OTA's input on the ideal source the jump is still there (0.613 V). With the comparator's input there as well it is gone (0.544 V at most), so the jump comes through the comparator's input pair as its hold releases, and the OTA's tail switch adds almost nothing. Holding the comparator's tail switch on took the jump only to 0.581 V, so most of it comes from the first stage's own release rather than from the tail. The slower part is the reference's own: with both inputs on the ideal source vref is 0.532 V 2 us and 0.518 V 5 us after ready_b, as before. The start-up device must lift ngate to about 0.63 V (0.47 V settled) before MN3 can pull pgate's 170 um2 of mirror gates down, so the core current overshoots and ready_b falls with the bias at about three times its final value (294 % in benches/char/reference.sp at tt). The core then relaxes with a time constant of about 5 us, and vref follows the excess at about 65 mV per e-fold of bias current, because the PMOS side of the core settles later than the NMOS side and the hv device of the threshold pair carries the difference.
 - **Tried:** the start-up device at 6, 8 and 12 um instead of 4 um cut the overshoot of vref (0.553 V to 0.541, 0.532 and 0.521 V) but moved ready_b from 6.8 to 7.5, 8.8 and 12.2 us and vref's settling within 2 % from 14.8 to 15.3, 15.8 and 16.8 us. Without CPG nothing changed. Smaller gates on ngate and pgate (MNY as one 1/8 um device, MPX 1/8 um, MPV 1/2 um) brought the 2 % settling to 9.5 us, but ready_b came earlier with it, vref moved to 0.5145 V, and the matching of the vref branch would need the mismatch run again (scratch runs of the reference alone on a rail ramped to 1.0 V in 4 us, tt). A second start-up device, an lv NMOS pulling pgate down while an inverter on alive reads the core as dead, raised alive at 3 us before ngate had moved, and the core then crept up from a few nanoamperes for more than 50 us (same deck). None was kept.
 - **Fix:** none in this round. The rail holds its band through the plateau at every corner, and the comment on CREP now states what ready_b waits for. A faster core needs less gate area on pgate and ngate or more core current, which is a change to the reference's matching and quiescent budget.
+
+## The comparator's rising threshold sat under 0.90 V
+
+- **Seen:** on the comparator alone the slow-ramp rising threshold was 0.889 V at tt, 0.895 V at ss_cold and 0.875 V at ff_hot, with the falling one at 0.841, 0.851 and 0.823 V (benches/char/comparator.sp on the schematic of 7cddee1). The bench's hold check printed out_after_hold_v = 0.89 V at tt and ff_hot, because its 0.89 V rest was no longer inside the hysteresis. On an ideal rail rising at 0.018 V/us through the reference, divider, OTA, shunt and comparator, pgood rose at 0.868 V, 2 us after ready_b fell at 0.832 V (scratch replay at tt).
+- **Cause:** seven vref units against four sense units put the trip about 20 mV under vref at sense, and the hysteresis current then lowered only the falling edge. The start-up bench hid it, since its rail is already near 1.0 V when ready_b falls. On a slow rail the release of the comparator's tail kicked vref up by 20 mV and sense by 14 mV on top of that (note "pgood asserts early on a slow carrier rise").
+- **Fix:** the comparator below. Its rising threshold is 0.925, 0.925 and 0.923 V and its falling one 0.844, 0.855 and 0.831 V at tt, ss_cold and ff_hot, on a 0.05 V/us ramp 0.934, 0.938 and 0.930 V up and 0.803, 0.797 and 0.803 V down (benches/char/comparator.sp at 2f4ed27, schematic).
+
+## The comparator drew 214 nA of the quiescent current
+
+- **Seen:** quiescent 469 nA at tt, of which the comparator took 214 nA (signoff sim of startup at tt, 7cddee1, extracted core, meas/iq.py block by block).
+- **Cause:** a 120 nA tail, a 37 nA hysteresis current and a 30 nA second-stage load all flowed in the good state, where the settled rail keeps the flag.
+- **Fix:** the tail is 40 nA and is never cut. A second source adds 200 nA while the flag is bad, so the rising edge keeps its speed, and it is off while good. The hysteresis comes from five extra vref units that a switch (MSX) connects to the output node while good, instead of from a current. The second stage pulls up through an hv PMOS (MP8) whose gate is the first stage's output, so it draws nothing in either settled state. The logic devices that are off in the good state are 1 um long. hold still empties the first stage's output (MRST), so the state restarts bad. The comparator draws 75.9 nA and the quiescent row comes to 331.2 nA (reference 83.2, divider 90.2, OTA 81.9), with pgood first asserted at 1.075 V (signoff sim of startup at tt, 2f4ed27, extracted core). At the crossings it is 386.3 nA at ff_cold (comparator 84.5 nA), 349.6 nA at sf_37, 308.2 nA at fs_37, 284.5 nA at ss_hot, 317.8 nA at ss_cold_bcs and 291.5 nA at ff_hot_wcs, against 537 and 498 nA at ff_cold and sf_37 before, and pgood first asserts at 0.923 V at ff_hot_wcs, the lowest of them (signoff sim of benches/crossings.toml startup, 2f4ed27, extracted core).
+- **Seen next:** the first version with MP8 as an lv PMOS drew 110 nA at ff_hot on the comparator bench, 29 nA of it through MP8, because the first stage's output sits at the tail, only 0.35 V under the rail. The hv PMOS cut that to about 1 nA.
+
+## vref rose under the comparator on a fast return
+
+- **Seen:** with the new comparator fed straight from vref, pgood returned after the low-range dip at 0.974 V at tt and 1.008 V at ff_hot, and vref rose from 0.498 to 0.546 V while the rail came back at ff_hot (scratch replay of the stress rails of 7cddee1). With the OTA's vref input moved to an ideal copy of vref, vref rose only to 0.516 V and pgood returned at 0.960 V. With the comparator's moved instead, vref still reached 0.541 V. A tail boost of 400 nA instead of 200 nA gained 1 mV.
+- **Cause:** the OTA's 48 um2 input pair moves vref most. The comparator's delay adds about 30 mV of rail at 0.37 V/us.
+- **Fix:** the comparator takes vref through its own filter, ten rhigh units (about 1.9 Mohm) into a 10u/10u lv PMOS gate held in accumulation, so the rise of vref during a return reaches its pair about 1.5 us late, and the pair's own push stays on the filter node. The input units are 1u/0.5u. The stress bench then gives pgood_rise 0.946, 0.938 and 0.956 V and pgood_fall 0.822, 0.829 and 0.793 V at tt, ss_cold and ff_hot, with clamp_peak 1.385, 1.333 and 1.358 V (signoff sim of stress, 2f4ed27, extracted core). On the slow carrier rise pgood first rises at 0.920 V (low range) and 0.915 V (high range) at tt, 4.6 and 11.8 us after ready_b falls at 0.841 and 0.796 V (envelope bench stopped at 260 and 200 us, tt, 2f4ed27, extracted core). The OTA still moves vref, so a stiffer vref will widen these margins.
+
+## The comparator bench lost its time step at the hold edge
+
+- **Seen:** benches/char/comparator.sp stopped with "timestep too small" at 315.4 us, on the rising edge of hold, at tt and at ss_cold, for two of the trial comparators. Its slow-ramp figures were then missing.
+- **Cause:** not found. The run passes with a 20 ns step limit, with gmin at 1e-15, or with MSX's n-well on vdd instead of the tail, so it looks like a solver hazard and not a circuit fault.
+- **Fix:** the bench uses the solver options of the sign-off runs (trtol=20, chgtol=1e-13) and a 50 ns step limit on its slow ramp, and MSX's n-well is on vdd.
