@@ -46,8 +46,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 280 -300 0 1 {name=l3 sig_type=std_logic lab=vdd}
 N 280 -330 280 -420 {}
 N 240 -300 240 -360 {}
-N 280 -270 280 -240 {}
-C {devices/lab_pin.sym} 280 -255 0 1 {name=l4 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 280 -270 0 1 {name=l4 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 280 -240 0 1 {name=l90 sig_type=std_logic lab=boost_on}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -210 0 0 {name=MSB
 l=0.5u
 w=1u
@@ -60,6 +60,21 @@ C {devices/lab_pin.sym} 280 -210 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 -210 0 0 {name=l6 sig_type=std_logic lab=good}
 T {200 nA more while the flag is bad, so a fast rail
 gets a fast rising edge, and none while good} 240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -120 0 0 {name=MSH
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -40 -150 0 1 {name=l91 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} -40 -90 0 1 {name=l92 sig_type=std_logic lab=boost_on}
+C {devices/lab_pin.sym} -40 -120 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -80 -120 0 0 {name=l94 sig_type=std_logic lab=hold}
+T {no boost while hold is high, because
+the rail's start-up at ss_cold needs
+every nA of the core's surplus} -180 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=MPT
 l=10u
 w=4u
