@@ -11,7 +11,7 @@ JOBS ?= 2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIMULATED := $(filter-out build/sim/rectifier_core.spice,$(CELLS:%=build/sim/%.spice))
 
-.PHONY: all setup netlist layout extract layout-image check-wells check-isolbox check-mim char-core char-substrate startup efficiency onset onset-rate crossings envelopes envelope-plots test unit signoff pending clean
+.PHONY: all setup netlist layout extract layout-image check-wells check-isolbox check-mim char-core char-substrate startup efficiency onset onset-rate crossings envelopes envelope-rise envelope-plots test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -142,6 +142,13 @@ envelopes: netlist extract
 	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --out build/signoff/envelope_low
 	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --at range_high=1 \
 	    --out build/signoff/envelope_high
+
+# The slow rise alone, each run cut short soon after pgood first rises
+envelope-rise: netlist extract
+	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt -j $(JOBS) --at stop=260e-6 \
+	    --out build/signoff/envelope_rise_low
+	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt -j $(JOBS) --at range_high=1 --at stop=200e-6 \
+	    --out build/signoff/envelope_rise_high
 
 envelope-plots: $(VENV)/.plots
 	$(PYTHON) runs/plot_envelopes.py --out runs/envelopes build/signoff/envelope_low build/signoff/envelope_high

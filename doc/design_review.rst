@@ -3,11 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. A second review of the plan
-added four cases (S1 to S4), and a review of the first circuit nine more (V1 to
-V9). Each finding below names its failing case, the fix
-taken into the design, the run or test that covers it, and where it stands.
-Figures come from the schematic, in the sign-off configuration
-signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
+added four cases (S1 to S4), a review of the first circuit nine more (V1 to
+V9), and a review of the corners design with its drawn core nine more (W1 to
+W9). Each finding below names its failing case, the fix taken into the design,
+the run or test that covers it, and where it stands. Figures come from the
+sign-off configuration signoff/beiloft.toml run as `signoff run` or
+`signoff sim` at the named corner, with the drawn core extracted where it
+exists and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +54,8 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - high
      - ready_b holds the shunt gate low through a weak pull-down and holds
        pgood low until the bias is near final.
-     - startup, project row pgood_assert. The rail does not hang. Open: pgood
-       first asserts at 0.878 V at tt (in signoff/pending).
+     - startup, project row pgood_assert. The rail does not hang, and pgood
+       asserts above 0.90 V on the start-up bench and on a slow rise (W5).
    * - R5
      - A vref on one threshold spreads 8 to 14% over the corners.
      - high
@@ -125,10 +127,8 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - medium
      - Project rows: pgood rises between 0.90 and 0.97 V and falls between
        0.75 and 0.88 V, both measured in a 20 us fade.
-     - stress, rows pgood_rise and pgood_fall on the low-range dip. pgood
-       falls at 0.828, 0.841 and 0.781 V and rises at 0.966, 0.923 and
-       0.993 V at tt, ss_cold and ff_hot, so the rise at ff_hot is still
-       open (signoff/pending).
+     - stress, rows pgood_rise and pgood_fall on the low-range dip, met at
+       every corner since W5 (README.md, results).
    * - S4
      - A fixed 0.5 uA step is lost in the ripple at the heavy point and can
        turn the shunt off at the light point.
@@ -187,8 +187,8 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - An isolbox for each LCPp level in the schematic, NWell on vout; the
        gate-tied PMOS wells carry estimated well capacitance.
      - LVS of the drawn core (the LCPp NMOS bodies land on their lower
-       rails); make check-wells for the deep n-well ties, which LVS does not
-       see (signoff/pending, tool row).
+       rails), make check-wells, and make check-isolbox for the deep n-well
+       ties (W1).
    * - V6
      - The one-transistor stage had been tried in one reading only, without
        a load line or gates from the complementary ladder.
@@ -221,3 +221,99 @@ signoff/beiloft.toml run as `signoff run` or `signoff sim` at the named corner.
      - The generator is gone; the core, comparator, OTA, reference, divider
        and output_cap are drawn by hand with wires.
      - Reading. shunt.sch is still a label grid.
+   * - W1
+     - The core redrawn with the deep n-wells of its isolated p-wells on vss
+       passed make check-wells and Magic's LVS, while the LCPp p-wells would
+       forward-bias into them on silicon. The pending row said that signoff
+       knows no isolbox.
+     - high
+     - Each deep n-well carries the kit's recognition layer, so the kit's
+       KLayout deck extracts both isolboxes; make check-isolbox traces each
+       deep n-well to its tie on vout. The vss tie is a planted layout fault
+       (tests/faults/isolbox_tie_vss.patch).
+     - faults of signoff/rectifier_core.toml. signoff's lvs notes that it
+       extracted the core with the kit's deck and then refuses the isolbox
+       in the schematic, so the row stays as a 'tool:' row in signoff/pending
+       with what was seen.
+   * - W2
+     - The extraction held no well junctions and the schematic two of 80
+       MOS-capacitor wells, so the tank was tuned 2.6 pF off, and the
+       forward-biased gate-tied PMOS wells drove no PNP.
+     - high
+     - Every drawn well junction from the layout's well table: ddnwpsub on
+       the MOS-capacitor wells, pnpMPA on each gate-tied PMOS diffusion and
+       the two isolboxes; the tuning capacitor follows the measured 23.7 pF.
+       signoff's pex refuses the kit's junction devices, so its netlist holds
+       them as zero-bias capacitors and make char-core and make
+       char-substrate run the devices by hand.
+     - onset and startup at every corner on the zero-bias form (sign-off
+       run). By hand with the devices, the onset is 280.2 mV at tt and
+       345.7 mV at ss_cold, the start-up at ss_cold is slower than the row
+       (signoff/pending, startup_junction_devices), and the PNPs carry
+       15.5 uA (tt) and 128.6 uA (ff_hot) into the substrate in the high
+       range (signoff/pending, substrate_injection).
+   * - W3
+     - core_onset_tt held with the drawn core extracted, but the drawn core's
+       configuration listed the other blocks without layout, so signoff
+       counted it on the schematic only.
+     - medium
+     - signoff/rectifier_core.toml lists the core alone, and the onset deck
+       includes the other blocks' schematics itself.
+     - signoff run of signoff/rectifier_core.toml: met on the layout
+       (271.06 mV at tt, --only spec at d155d90, before the well junctions).
+   * - W4
+     - A carrier switched on at full strength put 3.80 V across xref.xmr3,
+       whose inner diffusions swung to -3.2 V; ready_b's release kicked vref
+       from 0.513 to 0.605 V at tt.
+     - high
+     - The degeneration string is 16 units of 0.15/4.5 um, short enough to
+       stay quasi-static; the kick came through the comparator's released
+       tail, which is now never cut. A stepped high-range start at every
+       corner joins the stress bench, and the start-up bench prints
+       vref_peak_v.
+     - stress (lv_stress, clamp_peak) and startup at every corner. The
+       reference's own settling after ready_b, about 10 us with the rail at
+       1.02 to 1.03 V, is not changed (doc/design_notes.md).
+   * - W5
+     - pgood returned at 0.994 V after the low-range dip at ff_hot, and on a
+       300 us carrier rise first asserted at 0.874 V.
+     - medium
+     - The comparator's tail is never cut, hysteresis comes from vref-side
+       units switched in while good, its vref input is filtered, and a boost
+       current flows only while pgood is low and ready_b has released it.
+     - stress rows pgood_rise and pgood_fall at every corner; make
+       envelope-rise at tt (runs/envelopes.md).
+   * - W6
+     - The quiescent current was 469 nA at tt and 537 nA at ff, 0 C, with
+       the comparator alone at 214 nA.
+     - medium
+     - The comparator runs on 40 nA and its second stage draws nothing when
+       settled.
+     - startup at every corner (quiescent row at tt); make crossings
+       (runs/crossings.md).
+   * - W7
+     - The settle bench's amplitude control started above the emf at fs,
+       37 C and held 721 to 724 mV against 700 mV, and no bench checked the
+       amplitude that it controls.
+     - medium
+     - The amplitude control may take the envelope below its start and reads
+       the positive half of the carrier; meas/amplitude.py fails a run whose
+       amplitude misses its target by more than 1 % in settle, loadstep,
+       loop, startup and stress. The onset bench prints emf_mv.
+     - tests/test_amplitude.py, tests/test_onset.py; settle at fs_37 gave
+       701.3 mV (signoff sim at 7e3b199).
+   * - W8
+     - The layout picture had no level names, no scale, and no visible
+       common-centroid cells or deep n-wells.
+     - low
+     - A labelled overview and a zoom of the CCR and LCPp level 1, drawn by
+       layout/render.py and layout/annotate.py (make layout-image).
+     - Reading doc/rectifier_core_layout.png and doc/rectifier_core_zoom.png.
+   * - W9
+     - CI took 1,830 s on a clean clone of 7cddee1; the reference fault
+       reran the 337 s start-up bench at three corners after the spec
+       check.
+     - medium
+     - A bench of the reference alone with a row of its own
+       (reference_alone), which the fault now aims at.
+     - .ci/run on a clean clone (README.md, run times).

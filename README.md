@@ -25,15 +25,19 @@ The rail is made inside the block, and every circuit in it runs from that rail. 
 
 A cross-coupled full-wave rectifier (CCR) sits between two ladders. LCPp is stacked above it and LCPn below it, and each has two levels. A level is a cross-coupled cell: two pump capacitors from rfp and rfn, an NMOS pair that clamps the pumped nodes to the level below, and a PMOS pair that peak-detects them into the level above. Every switch has its gate on the antiphase node of its own level, so it turns on with the full amplitude of overdrive and off at zero.
 
-The switches run in weak inversion, where the slow corner at 0 C sets their size. The NMOS are 150/0.5 um, because at ss and 0 C a minimum-length lv NMOS carries about 90 times less current. The PMOS are 1800/0.25 um in fingers of 10 um, since the kit's lv PMOS loses its weak-inversion current in wider fingers, and each sits in its own n-well tied to its own gate, which gives it forward body bias while it conducts. The LCPp NMOS sit in isolated p-wells (the kit's isolbox) tied to their level's lower rail, because on the substrate their back bias would starve them. Each pump is 31.9 pF of cap_cmim (25 units of 29.2 um) with a 600/10 um lv PMOS capacitor beside it. That is the most MIM that leaves the whole IP within the kit's area rule (MIM.gR, 174,800 um2 a chip), which `make check-mim` sums from the schematics. In the high range, one PMOS switch shorts the outer LCPp level and one long-channel NMOS shorts the outer LCPn level, driven from range_hi through an inverter on vout.
+The switches run in weak inversion, where the slow corner at 0 C sets their size. The NMOS are 150/0.5 um, because at ss and 0 C a minimum-length lv NMOS carries about 90 times less current. The PMOS are 1800/0.25 um in fingers of 10 um, since the kit's lv PMOS loses its weak-inversion current in wider fingers, and each sits in its own n-well tied to its own gate, which gives it forward body bias while it conducts. The LCPp NMOS sit in isolated p-wells (the kit's isolbox) tied to their level's lower rail, because on the substrate their back bias would starve them. Each pump is 31.9 pF of cap_cmim (25 units of 29.2 um) with a 600/10 um lv PMOS capacitor beside it. That is the most MIM that leaves the whole IP within the kit's area rule (MIM.gR, 174,800 um2 a chip), which `make check-mim` sums from the schematics. In the high range, one PMOS switch shorts the outer LCPp level and one long-channel NMOS shorts the outer LCPn level, driven from range_hi through an inverter on vout. Every well that the layout draws is in the schematic as a junction: the MOS capacitors' n-wells on rfp and rfn as the kit's ddnwpsub diodes, each gate-tied PMOS well as the kit's vertical PNP (pnpMPA), and the two isolboxes. They add about 7 pF to the core's input, so the tuning capacitor in benches/coil.inc resonates with 23.7 pF.
 
-The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low, the OTA's tail is cut, and the comparator's state is reset.
+The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. Its source degeneration is a string of 16 lv PMOS units of 0.15/4.5 um in triode, short enough that each stays quasi-static when a carrier switched on at full strength steps the rail. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low, the OTA's tail is cut, and the comparator's state is reset. The comparator's own 40 nA tail is never cut, so releasing ready_b does not kick vref or sense.
 
-A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against vref and drives pgood. The rail's reservoir, output_cap, is 25 units of 200/10 um sg13_hv NMOS gate, about 200 pF at 1.0 V, and holds no MIM, because the core's pumps take nearly all the MIM area that the kit allows a chip. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a rail that comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
+A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against a filtered copy of vref and drives pgood. It runs on a 40 nA tail and takes 200 nA more only while pgood is low and ready_b has released it, which keeps its rising edge fast, and its hysteresis comes from five more vref-side input units switched in while pgood is high. The rail's reservoir, output_cap, is 25 units of 200/10 um sg13_hv NMOS gate, about 200 pF at 1.0 V, and holds no MIM, because the core's pumps take nearly all the MIM area that the kit allows a chip. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a rail that comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
 
-Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spice, wires them by hand. The rectifier core is drawn by layout/rectifier_core.tcl, a Magic script that places the kit's device generators and draws every wire itself: the CCR pairs common-centroid, LCPp and LCPn mirror images about the CCR, each pump a 5 x 5 array of MIM units with its PMOS capacitor beside it. Every row runs the core extracted by Magic, with its parallel fingers merged by layout/merge_fingers.py into one device each so that it simulates as fast as the schematic.
+Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spice, wires them by hand. The rectifier core is drawn by layout/rectifier_core.tcl, a Magic script that places the kit's device generators and draws every wire itself: the CCR pairs common-centroid, LCPp and LCPn mirror images about the CCR, each pump a 5 x 5 array of MIM units with its PMOS capacitor beside it. Every row runs the core extracted by Magic, with its parallel fingers merged by layout/merge_fingers.py into one device each so that it simulates as fast as the schematic. layout/wells.py adds the well junctions to that netlist from the table of drawn wells that the layout script writes, and marks each deep n-well for the kit's KLayout LVS deck, which then extracts both isolboxes.
+
+signoff can't take the kit's junction devices in a drawn cell (its lvs refuses an isolbox in the schematic, and its pex refuses ddnwpsub), so the netlist that signoff simulates carries every well junction as its zero-bias capacitance, and `make check-isolbox` proves the isolated wells apart: the kit's deck extracts the isolboxes, and layout/check_isolbox.py traces each deep n-well to its tie on vout. `make char-core` and `make char-substrate` run the core with the kit's own junction devices by hand. Both stand in signoff/pending with what was seen.
 
 ![Drawn rectifier core](doc/rectifier_core_layout.png)
+
+![CCR and LCPp level 1](doc/rectifier_core_zoom.png)
 
 ## Results
 
@@ -76,7 +80,7 @@ On a fresh machine of this kind, from a clone:
 | Command | What it does |
 |---|---|
 | `make onset` | builds the netlists, draws and extracts the core, and runs the onset bench at typical (`CORNER=ss_cold` for another corner); it prints start_mv, amp_mv and pce_pct |
-| `make test` | everything that CI (`bash .ci/run`) runs: the netlists, the layout and its well check, the MIM area of the whole IP, the extraction, the unit tests, the pending list and `signoff run` on every configuration in signoff/ |
+| `make test` | everything that CI (`bash .ci/run`) runs: the netlists, the layout and its well checks, the MIM area of the whole IP, the extraction, the unit tests, the pending list and `signoff run` on every configuration in signoff/ |
 
 Other targets:
 
@@ -85,10 +89,13 @@ Other targets:
 | `make startup` | the start-up bench alone |
 | `make layout`, `make extract` | the drawn core (build/layout/rectifier_core.gds) and its extraction with merged fingers |
 | `make check-mim` | the MIM area of the whole IP, summed from the schematics, against the kit's 174,800 um2 a chip |
-| `make layout-image` | doc/rectifier_core_layout.png from the GDS |
+| `make layout-image` | doc/rectifier_core_layout.png and doc/rectifier_core_zoom.png, labelled, from the GDS (needs matplotlib, which it installs into build/venv) |
+| `make check-isolbox` | the isolboxes in the kit's KLayout LVS deck, and each deep n-well traced to its tie |
+| `make char-core`, `make char-substrate` | the core with the kit's junction devices, run by hand at `CORNER` (tt, ss_cold or ff_hot): input capacitance and load line, and the PNPs' substrate current in the high range |
 | `make onset-rate` | the onset bench with the slow ramp at half rate, for the quasi-static check |
 | `make crossings` | startup and settle at sf and fs at 37 C, ss at 70 C, ff at 0 C and with passives opposite the transistors (benches/crossings.toml) |
 | `make envelopes` | a slow carrier rise and a long fade to zero in both ranges at tt and ss_cold (benches/envelope.sp) |
+| `make envelope-rise` | the slow rise alone in both ranges at tt, each run cut short soon after pgood first rises |
 | `make envelope-plots` | the event figures of those runs and their plots in runs/envelopes/ (needs matplotlib, which it installs into build/venv) |
 
 The Python measurement scripts in meas/ need numpy, which `make` installs into build/venv.
