@@ -369,3 +369,9 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** benches/char/comparator.sp stopped with "timestep too small" at 315.4 us, on the rising edge of hold, at tt and at ss_cold, for two of the trial comparators. Its slow-ramp figures were then missing.
 - **Cause:** not found. The run passes with a 20 ns step limit, with gmin at 1e-15, or with MSX's n-well on vdd instead of the tail, so it looks like a solver hazard and not a circuit fault.
 - **Fix:** the bench uses the solver options of the sign-off runs (trtol=20, chgtol=1e-13) and a 50 ns step limit on its slow ramp, and MSX's n-well is on vdd.
+
+## The comparator's boost slowed the start-up at ss_cold
+
+- **Seen:** with the reworked comparator on the core with its well junctions, the rail at ss_cold reached 95 % at 30.05 us against the 30 us of startup_time, and at 29.29 us with the earlier comparator (signoff sim of startup at ss_cold on a merge of both, extracted core with zero-bias junctions).
+- **Cause:** the comparator's 200 nA boost flows while pgood is low, and hold did not stop it, so it loaded the rail through most of the start-up. The bias that ready_b waits for overshoots to about three times its final value, so the boost is larger still while the rail charges, and at ss_cold the core's surplus over the 5 uA load is only a few microamperes.
+- **Fix:** a PMOS in series with the boost switch, gated by hold, so the boost flows only once ready_b has released the comparator. startup_time at ss_cold is then 29.44 us on the same merge, and 27.70 us with the amplitude control reading the positive half of the carrier (signoff sim of startup at 70ac4ec). The slow rise still gives pgood at 0.924 V (low range) and 0.915 V (high range) at tt (make envelope-rise), and pgood_rise at ss_cold is 0.935 V (signoff sim of stress on the same merge).
