@@ -374,4 +374,4 @@ The scratch decks above are not kept in the project. The replay runs the referen
 
 - **Seen:** with the reworked comparator on the core with its well junctions, the rail at ss_cold reached 95 % at 30.05 us against the 30 us of startup_time, and at 29.29 us with the earlier comparator (signoff sim of startup at ss_cold on a merge of both, extracted core with zero-bias junctions).
 - **Cause:** the comparator's 200 nA boost flows while pgood is low, and hold did not stop it, so it loaded the rail through most of the start-up. The bias that ready_b waits for overshoots to about three times its final value, so the boost is larger still while the rail charges, and at ss_cold the core's surplus over the 5 uA load is only a few microamperes.
-- **Fix:** a PMOS in series with the boost switch, gated by hold, so the boost flows only once ready_b has released the comparator. startup_time at ss_cold is then 29.44 us on the same merge, and 27.70 us with the amplitude control reading the positive half of the carrier (signoff sim of startup at 70ac4ec). The slow rise still gives pgood at 0.924 V (low range) and 0.915 V (high range) at tt (make envelope-rise), and pgood_rise at ss_cold is 0.935 V (signoff sim of stress on the same merge).
+- **Fix:** a PMOS in series with the boost switch, gated by hold, so the boost flows only once ready_b has released the comparator. startup_time at ss_cold is then 29.44 us on the same merge, and 27.70 us with the amplitude control reading the positive half of the carrier (signoff sim of startup at 70ac4ec). The slow rise still gives pgood at 0.924 V (low range) and 0.920 V (high range) at tt (make envelope-rise at 8fa1998), and pgood_rise at ss_cold is 0.935 V (signoff sim of stress on the same merge).

@@ -11,50 +11,52 @@ The sign-off corners tie each process corner to one temperature and one set of p
 | ss_cold_bcs | ss | 0 C | bcs |
 | ff_hot_wcs | ff | 70 C | wcs |
 
-We ran all six corners in one call at commit 3a7cc05, on the drawn core extracted with merged fingers and the other blocks as schematics, one ngspice thread a run and four runs at a time:
+We ran all six corners in one call at commit 8fa1998, on the drawn core extracted with merged fingers and its well junctions as zero-bias capacitors, and the other blocks as schematics, one ngspice thread a run and three runs at a time:
 
 ```
-make crossings JOBS=4
+make crossings JOBS=3
 ```
 
-which is `signoff sim benches/crossings.toml startup settle --corner sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 4 --out build/signoff/crossings`. The machine carried about ten simulations on its 8 cores during the run, so the wall times below are longer than in CI.
+which is `signoff sim benches/crossings.toml startup settle --corner sf_37,fs_37,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 3 --out build/signoff/crossings`. The machine carried up to six other simulations on its 8 cores during the run. The wall time of a run is the time from its deck being written to its log being last written.
 
 ## Results
 
 | Figure | sf_37 | fs_37 | ss_hot | ff_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| settled rail, startup vout_v (V) | 1.003 | 1.000 | 1.003 | 0.997 | 1.000 | 1.005 |
-| t95_us (us) | 4.39 | 4.74 | 5.14 | 3.14 | 23.59 | 6.24 |
-| reference ref_t95_us (us) | 5.68 | 6.29 | 7.24 | 4.25 | 21.93 | 4.00 |
-| rail at first pgood, pgood_rail_v (V) | 1.077 | 1.078 | 1.101 | 1.063 | 0.959 | 0.948 |
-| start-up rail peak, vpeak_v (V) | 1.094 | 1.097 | 1.120 | 1.084 | 1.089 | 1.027 |
-| rail minimum after ready_b falls (V) | 0.999 | 0.996 | 0.999 | 0.992 | 0.951 | 0.927 |
-| lowest amplitude during start-up, amp_min_mv (mV) | 336.6 | 349.8 | 335.4 | 350.2 | 341.9 | 337.6 |
-| quiescent, iq_na (nA) | 498 | 434 | 406 | 537 | 441 | 400 |
-| high-range settled rail, settle vout_v (V) | 1.064 | 1.001 | 1.059 | 0.999 | 1.009 | 1.033 |
-| settle run length, settle_us (us) | 30 | 35 | 35 | 25 | 35 | 45 |
-| wall time of startup and settle (s) | 372, 114 | 364, 130 | 368, 141 | 390, 100 | 366, 123 | 387, 156 |
+| settled rail, startup vout_v (V) | 1.003 | 1.000 | 1.002 | 0.997 | not settled | 1.005 |
+| t95_us (us) | 4.89 | 4.99 | 5.49 | 3.14 | 999 | 6.04 |
+| reference ref_t95_us (us) | 6.16 | 6.55 | 7.64 | 4.33 | 31.31 | 3.99 |
+| rail at first pgood, pgood_rail_v (V) | 1.061 | 1.065 | 1.090 | 1.060 | 0.934 | 0.934 |
+| start-up rail peak, vpeak_v (V) | 1.086 | 1.088 | 1.111 | 1.078 | 1.069 | 1.027 |
+| vref peak, vref_peak_v (V) | 0.557 | 0.551 | 0.557 | 0.562 | 0.527 | 0.585 |
+| rail minimum after ready_b falls (V) | 0.999 | 0.996 | 0.999 | 0.992 | 0.908 | 0.922 |
+| lowest amplitude during start-up, amp_min_mv (mV) | 334.6 | 350.9 | 334.4 | 351.9 | 342.6 | 338.9 |
+| quiescent, iq_na (nA) | 350 | 307 | 285 | 386 | 318 | 292 |
+| high-range settled rail, settle vout_v (V) | 1.064 | 1.001 | 1.058 | 0.999 | 1.008 | 1.033 |
+| high-range amplitude, settle amp_mv (mV) | 703.8 | 703.6 | 703.5 | 703.8 | 703.7 | 703.8 |
+| settle run length, settle_us (us) | 25 | 40 | 30 | 30 | 35 | 40 |
+| wall time of startup and settle (s) | 187, 35 | 192, 58 | 183, 43 | 177, 42 | 161, 48 | 177, 58 |
 
-The rail starts, settles and asserts pgood at every crossing, and the high-range rail settles within the 1 mV drift that the settle bench asks for. None of the runs hangs or fails.
+At ss_cold_bcs the rail reaches the band and pgood asserts, but it still moves by more than 1 mV in the last 10 us of the 75 us run, so meas/startup.py gives it no settled value and prints 999 for t95. Every other crossing starts, settles and asserts pgood, and the high-range rail settles within the 1 mV drift that the settle bench asks for, with its amplitude within 1 % of 700 mV.
 
 ## Against the rows
 
 | Row | Limit | sf_37 | fs_37 | ss_hot | ff_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| rail_low | 0.90 to 1.10 V | met | met | met | met | met | met |
+| rail_low | 0.90 to 1.10 V | met | met | met | met | missed (not settled) | met |
 | rail_high | 0.90 to 1.10 V | met | met | met | met | met | met |
-| startup_time | at most 30 us | met | met | met | met | met | met |
-| reference_startup | at most 30 us | met | met | met | met | met | met |
+| startup_time | at most 30 us | met | met | met | met | missed | met |
+| reference_startup | at most 30 us | met | met | met | met | missed (31.3 us) | met |
 | pgood_assert | at least 0.90 V | met | met | met | met | met | met |
-| quiescent (a tt row) | at most 500 nA | met | met | met | missed | met | met |
+| quiescent (a tt row) | at most 500 nA | met | met | met | met | met | met |
 
-Every row would hold at every crossing except quiescent at ff_cold, 537 nA, where the specification states the limit at the typical corner only. On the circuit of commit 1496919 it was 531 nA, split into 91 nA in the reference, 110 in the divider, 93 in the OTA and 237 in the comparator (meas/iq.py, block by block).
+The start-up at ss_cold_bcs is listed in signoff/pending (crossing_ss_cold_bcs). Quiescent is under 500 nA at every crossing, 386 nA at ff_cold at most, against 537 nA before the comparator was reworked.
 
 ## Observations
 
-- **ss_cold_bcs is still the slowest start.** t95 is 23.6 us and the reference's t95 21.9 us, against 18.8 and 18.2 us at ss_cold (sign-off figures in README.md). On the circuit of commit 1496919 they were 26.3 and 29.2 us. The circuit changed in several places since then, and we have not separated the causes.
-- **The high-range rail settles highest with a slow NMOS at 37 C or above.** settle gives 1.064 V at sf_37 and 1.059 V at ss_hot, against 0.999 to 1.033 V at every other corner, which leaves 36 mV to the 1.10 V limit of rail_high. The settle bench saves no waveform, so the cause has not been read.
-- **pgood asserts closest to its 0.90 V floor with a fast NMOS at 70 C and slow passives.** At ff_hot_wcs pgood first rises with the rail at 0.948 V and the rail dips to 0.927 V after ready_b falls, while the shunt takes over. The dip is deeper than at ff_cold (0.992 V).
-- **The settle run's length follows the corner.** The shunt gate starts at its settled value at tt, so a corner whose gate settles further away needs longer: 25 us at ff_cold, 45 us at ff_hot_wcs, all well inside the 60 us that the bench allows.
+- **ss_cold_bcs no longer starts within the row.** On the core without well junctions (commit 3a7cc05) t95 was 23.6 us and the reference's 21.9 us. The junctions cost the core about a quarter of its current at ss and 0 C (doc/design_notes.md), and bcs passives make the pumps smaller still, so the rail creeps through its last millivolts. At ss_cold, with wcs passives, the same bench gives 27.7 us (README.md).
+- **The high-range rail settles highest with a slow NMOS at 37 C or above.** settle gives 1.064 V at sf_37 and 1.058 V at ss_hot, against 0.999 to 1.033 V at every other corner, which leaves 36 mV to the 1.10 V limit of rail_high. The settle bench saves no waveform, so the cause has not been read.
+- **pgood asserts closest to its 0.90 V floor at the two mixed corners.** At ff_hot_wcs and ss_cold_bcs pgood first rises with the rail at 0.934 V, and the rail dips to 0.922 and 0.908 V after ready_b falls, while the shunt takes over.
+- **The amplitude control holds the high range 0.5 % high.** It now reads the positive half of the carrier, once a cycle, and its peak detector droops by about 1 % between charges, so the held amplitude sits about half of that above the target, within the 1 % that the benches allow.
 
-The earlier record, on the circuit of commit 1496919 before the pgood, OTA, output_cap and pump changes, is in the history of this file.
+The earlier records, on the circuits of commits 1496919 and 3a7cc05, are in the history of this file.

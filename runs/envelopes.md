@@ -40,6 +40,8 @@ The first two are the commands of `make envelopes`. The times run from the run's
 
 The runs cut short at 260 and 200 us printed the same first-assertion figures as the full tt runs (0.841 and 0.920 V low, 0.796 and 0.915 V high).
 
+The slow rise was run again at commit 8fa1998, on the core with its well junctions and the comparator whose boost waits for ready_b, with `make envelope-rise` (the two cut-short runs above, in build/signoff/envelope_rise_low and build/signoff/envelope_rise_high, 275 and 208 s). ready_b first fell with the rail at 0.846 V (low range) and 0.796 V (high range), and pgood first rose at 0.924 and 0.920 V. The full records and plots below have not been run again on that circuit.
+
 Every case starts, regulates through the hold, loses the rail completely in the fade and comes back to the same settled rail with pgood high and ready_b low. None hangs. ready_b rises again in every fade, at 0.73 to 0.81 V.
 
 At ss_cold the script's own reading of the release on the return is a short fall of ready_b with the rail at 0.27 V (high range, 1.7 us) or 0.25 V (low range, 10.2 us), followed by its rise, while the rail is too low to carry logic. The row above gives the lasting fall, read from the same envelope.dat with the script's crossing and logic-level helpers.
