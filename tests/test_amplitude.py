@@ -8,7 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import amplitude, wave
+import printed
+from meas import amplitude
 
 CARRIER = 10e6
 PERIOD = 1 / CARRIER
@@ -29,14 +30,7 @@ def write_carrier(path, level, target=0.70, duration=5e-6, clip=None):
 
 
 def call(args, capsys):
-    code = wave.run(amplitude.main, [str(arg) for arg in args])
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return code, figures, err
+    return printed.figures(amplitude.main, args, capsys)
 
 
 @pytest.fixture(autouse=True)

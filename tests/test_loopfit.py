@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import printed
 from meas import loopfit, wave
 
 CARRIER = 10e6
@@ -63,17 +64,7 @@ def write_raw(path, time, rail):
 
 
 def call(args, capsys):
-    try:
-        code = wave.run(loopfit.main, [str(arg) for arg in args])
-    except SystemExit as exit:
-        code = exit.code
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return code, figures, err
+    return printed.figures(loopfit.main, args, capsys)
 
 
 @pytest.fixture(autouse=True)

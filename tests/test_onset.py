@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import onset, wave
+import printed
+from meas import onset
 
 CARRIER = 10e6
 PERIOD = 1 / CARRIER
@@ -82,17 +83,7 @@ def expected_pce(rail=1.0, held=0.3316, conductance=CONDUCTANCE):
 
 def call(folder, capsys, *extra):
     args = [folder / "run.txt", "--phases", folder / "phases.txt", *CURRENTS, *extra]
-    try:
-        code = wave.run(onset.main, [str(arg) for arg in args])
-    except SystemExit as exit:
-        code = exit.code
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return code, figures, err
+    return printed.figures(onset.main, args, capsys)
 
 
 @pytest.fixture(autouse=True)

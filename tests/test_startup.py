@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import startup, wave
+import printed
+from meas import startup
 
 CARRIER = 10e6
 PERIOD = 1 / CARRIER
@@ -61,17 +62,7 @@ def write_startup(path, duration=50e-6, rail=rail_rise, dips=(), pgood_at=20e-6,
 
 
 def call(args, capsys):
-    try:
-        code = wave.run(startup.main, [str(arg) for arg in args])
-    except SystemExit as exit:
-        code = exit.code
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return code, figures, err
+    return printed.figures(startup.main, args, capsys)
 
 
 @pytest.fixture(autouse=True)
