@@ -341,7 +341,7 @@ The scratch decks above are not kept in the project. The replay runs the referen
 ## vref was still moving when ready_b fell
 
 - **Seen:** in the low-range start-up at tt ready_b falls at 5.6 us with the rail at 1.09 V. vref jumps from 0.507 to 0.605 V within 0.3 us, is 0.536 V 2 us later and 0.520 V 5 us later, so the rail rides at 1.02 to 1.03 V for about 10 us (scratch copy of the startup bench with its emf of 51.36 mV, extracted core; signoff sim of startup at tt prints vref_peak_v = 0.605 V).
-- **Cause:** two parts, separated by moving the input pairs to an ideal 0.5 V in scratch copies of the same run. With only the OTA's input on the ideal source the jump is still there (0.613 V). With the comparator's input there as well it is gone (0.544 V at most), so the jump comes through the comparator's input pair as its hold releases, and the OTA's tail switch adds almost nothing. Holding the comparator's tail switch on took the jump only to 0.581 V, so most of it comes from the first stage's own release rather than from the tail. The slower part is the reference's own: with both inputs on the ideal source vref is 0.532 V 2 us and 0.518 V 5 us after ready_b, as before. The start-up device must lift ngate to about 0.63 V (0.47 V settled) before MN3 can pull pgate's 170 um2 of mirror gates down, so the core current overshoots and ready_b falls with the bias at about three times its final value (294 % in benches/char/reference.sp at tt). The core then relaxes with a time constant of about 5 us, and vref follows the excess at about 65 mV per e-fold of bias current, because the PMOS side of the core settles later than the NMOS side and the hv device of the threshold pair carries the difference.
+- **Cause:** two parts, separated by moving the input pairs to an ideal 0.5 V in scratch copies of the same run. With only the OTA's input on the ideal source the jump is still there (0.613 V). With the comparator's input there as well it is gone (0.544 V at most), so the jump comes through the comparator's input pair as its hold releases, and the OTA's tail switch adds almost nothing. Holding the comparator's tail switch on took the jump only to 0.581 V, so most of it comes from the first stage's own release rather than from the tail. The slower part is the reference's own: with both inputs on the ideal source vref is 0.532 V 2 us and 0.518 V 5 us after ready_b, as before. The start-up device must lift ngate to about 0.63 V (0.47 V settled) before MN3 can pull pgate's 170 um2 of mirror gates down, so the core current overshoots and ready_b falls with the bias at about three times its final value (294 % in benches/reference.sp at tt). The core then relaxes with a time constant of about 5 us, and vref follows the excess at about 65 mV per e-fold of bias current, because the PMOS side of the core settles later than the NMOS side and the hv device of the threshold pair carries the difference.
 - **Tried:** the start-up device at 6, 8 and 12 um instead of 4 um cut the overshoot of vref (0.553 V to 0.541, 0.532 and 0.521 V) but moved ready_b from 6.8 to 7.5, 8.8 and 12.2 us and vref's settling within 2 % from 14.8 to 15.3, 15.8 and 16.8 us. Without CPG nothing changed. Smaller gates on ngate and pgate (MNY as one 1/8 um device, MPX 1/8 um, MPV 1/2 um) brought the 2 % settling to 9.5 us, but ready_b came earlier with it, vref moved to 0.5145 V, and the matching of the vref branch would need the mismatch run again (scratch runs of the reference alone on a rail ramped to 1.0 V in 4 us, tt). A second start-up device, an lv NMOS pulling pgate down while an inverter on alive reads the core as dead, raised alive at 3 us before ngate had moved, and the core then crept up from a few nanoamperes for more than 50 us (same deck). None was kept.
 - **Fix:** none in this round. The rail holds its band through the plateau at every corner, and the comment on CREP now states what ready_b waits for. A faster core needs less gate area on pgate and ngate or more core current, which is a change to the reference's matching and quiescent budget.
 

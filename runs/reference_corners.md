@@ -12,7 +12,7 @@ Start-up and ready_b work as follows:
 
 ## Results
 
-All figures below come from benches/char/reference.sp, run by hand on the netlist that xschem writes from xschem/reference.sch, with the string of sixteen units. The supply ramps from 0 V to 1.0 V in 10 us, is held until 60 us, and then steps to 0.9 V and 1.1 V. Each output drives a diode-connected 1u/10u lv PMOS at vdd.
+All figures below come from benches/reference.sp, run by hand on the netlist that xschem writes from xschem/reference.sch, with the string of sixteen units. The supply ramps from 0 V to 1.0 V in 10 us, is held until 60 us, and then steps to 0.9 V and 1.1 V. Each output drives a diode-connected 1u/10u lv PMOS at vdd.
 
 | Figure | tt, 37 C | ss_cold, 0 C | ff_hot, 70 C |
 |---|---|---|---|
