@@ -375,3 +375,9 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** with the reworked comparator on the core with its well junctions, the rail at ss_cold reached 95 % at 30.05 us against the 30 us of startup_time, and at 29.29 us with the earlier comparator (signoff sim of startup at ss_cold on a merge of both, extracted core with zero-bias junctions).
 - **Cause:** the comparator's 200 nA boost flows while pgood is low, and hold did not stop it, so it loaded the rail through most of the start-up. The bias that ready_b waits for overshoots to about three times its final value, so the boost is larger still while the rail charges, and at ss_cold the core's surplus over the 5 uA load is only a few microamperes.
 - **Fix:** a PMOS in series with the boost switch, gated by hold, so the boost flows only once ready_b has released the comparator. startup_time at ss_cold is then 29.44 us on the same merge, and 27.70 us with the amplitude control reading the positive half of the carrier (signoff sim of startup at 70ac4ec). The slow rise still gives pgood at 0.924 V (low range) and 0.920 V (high range) at tt (make envelope-rise at 8fa1998), and pgood_rise at ss_cold is 0.935 V (signoff sim of stress on the same merge).
+
+## The loop bench lost its operating point and its amplitude
+
+- **Seen:** in `bash .ci/run` on a clean clone of 481627b, loop_stability had no value at ss_cold and ff_hot. At ss_cold the light point's amplitude control overshot to 393 mV and then pulled the amplitude down to 285 mV while the rail collapsed from 1.0 V to 0.02 V, so the 20 % step was 1.4 nA and the fit was refused. At ff_hot the heavy runs with and without the step differed from their first microsecond (0.84 against 1.37 V at 1 us), so the step's response did not stand clear of their difference.
+- **Cause:** each run started from the state that the run before it left. At ff_hot the heavy run without the step failed both gmin and source stepping and fell back to a transient operating point, while the run with the step, started from another state, converged to a different one. At ss_cold the core with its well junctions has little to spare at 350 mV, and the amplitude control, held after 15 us, had not recovered from its own overshoot. With the control reading both halves of the carrier the amplitude was held at 341.5 mV, still 2.4 % low (scratch runs of the loop bench at ss_cold on both forms of the control).
+- **Fix:** each point first finds its emf with the amplitude control on from a dead rail, as the start-up bench does, and its two runs then start from a reset circuit on that fixed emf, so they share their operating point and their whole trajectory until the step, now at 55 us in the low range and 30 us in the high range. The loop then gives 82.5 and 87.1 degrees at tt, 61.2 and 87.3 at ss_cold and 86.0 and 87.6 at ff_hot, with every amplitude within 0.55 % of its target (signoff sim of loop, extracted core).
