@@ -62,7 +62,7 @@ let amp_step_mv = amp_step_end*1000
 echo "emf_step_mv = $&emf_step_mv"
 echo "amp_step_peak_mv = $&amp_step_peak_mv"
 echo "amp_step_mv = $&amp_step_mv"
-echo "vpeak_v = $&vpeak_step"
+echo "vpeak_step_v = $&vpeak_step"
 destroy all
 
 * LOW RANGE AT AMP_LOW FROM 0 V, WITH THE DIP

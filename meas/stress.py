@@ -21,6 +21,8 @@ def parse(argv):
     parser.add_argument("--netlist", action="append", required=True,
                         help="deck or included netlist; give every file that holds a subcircuit")
     parser.add_argument("--time", default="time")
+    parser.add_argument("--peak", metavar="NET",
+                        help="also print the largest voltage of this net over the run as vpeak_v")
     return parser.parse_args(argv)
 
 
@@ -73,6 +75,11 @@ def main(argv=None):
     value, device, pair, when = scan(devices, data, time)
 
     wave.emit("vmax_lv_v", value)
+    if args.peak:
+        peak = node_vector(data, args.peak)
+        if peak is None:
+            raise MeasureError(f"--peak: no vector v({args.peak}) in {data.source}")
+        wave.emit("vpeak_v", float(np.max(peak)))
     terminals = f"{pair[0]}-{pair[1]}"
     print(f"worst: {device.path} ({device.model}) {terminals} "
           f"{device.nets[pair[0]]}-{device.nets[pair[1]]} at {1e6 * when:.4f} us, "

@@ -100,6 +100,25 @@ def test_negative_difference_counts(tmp_path, capsys):
     assert "xdut.xcore.xm1" in worst
 
 
+# RAIL PEAK
+
+def test_peak_of_the_named_net(tmp_path, capsys):
+    rail = lambda time: np.interp(time, [0, 0.7e-6, 1.2e-6, 2e-6], [0, 1.27, 1.05, 1.0])
+    path = write_nodes(tmp_path / "nodes.txt", hi=rising, neg=-0.6, mid=0.5, xdut__xcore__gi=0.3,
+                       vout=rail)
+    code, figures, _, _ = call([path, *NETLISTS, "--peak", "vout"], capsys)
+    assert code == 0
+    assert figures["vpeak_v"] == pytest.approx(1.27, abs=1e-3)
+    assert figures["vmax_lv_v"] == pytest.approx(1.4)
+
+
+def test_peak_of_a_missing_net_fails(tmp_path, capsys):
+    path = write_nodes(tmp_path / "nodes.txt", hi=rising, neg=-0.6, mid=0.5, xdut__xcore__gi=0.3)
+    code, figures, _, err = call([path, *NETLISTS, "--peak", "vout"], capsys)
+    assert code != 0 and "vpeak_v" not in figures
+    assert "v(vout)" in err
+
+
 # MISSING OR GARBLED INPUT
 
 def test_node_without_vector_fails(tmp_path, capsys):
