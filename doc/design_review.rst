@@ -137,8 +137,9 @@ exists and the other blocks as schematics.
        the step is subtracted; the fit refuses a response that does not stand
        clear of the residual.
      - loop bench; tests/test_loopfit.py buried-response case. Fixed: steps of
-       0.67 uA (tt light) to 23 uA (ff_hot heavy), residual 0 mV after the
-       subtraction.
+       0.98 uA (ss_cold light) to 95 uA (ff_hot heavy), residual 0 mV after
+       the subtraction, since the runs with and without the step start from a
+       reset circuit on a calibrated emf (.ci/run at 3b7a3f8).
    * - V1
      - Low range, 350 mV, ss_cold: the first core carried 0.71 uA at 0 V and
        0.18 uA at 1.05 V against 5.6 uA, so the rail neither started nor held;

@@ -41,35 +41,37 @@ signoff can't take the kit's junction devices in a drawn cell (its lvs refuses a
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 0d8e3bd with an empty HOME (the clean clone of 962dfa0 gave every figure the same), which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 3b7a3f8 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged and its well junctions as zero-bias capacitors, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt. The only later change to a sign-off bench, 4a24fcb, moves the printing of the stepped start's rail peak from the stress deck to its post, because signoff judged only the post's vpeak_v; the rail peaks of that start were 1.208, 1.237 and 1.182 V in the run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 271.1 | 331.2 | 256.6 | met |
-| start amplitude from a dead rail, start_mv (mV) | printed | 254.5 | 338.9 | 207.6 | |
-| efficiency at the onset (%) | at least 12 (stretch 20) | 57.3 | 49.3 | 31.6 | met at tt, stretch met |
+| main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 275.3 | 336.7 | 260.6 | met |
+| start amplitude from a dead rail, start_mv (mV) | printed | 260.6 | 346.9 | 220.5 | |
+| coil emf at the onset, emf_mv (mV) | printed | 17.7 | 20.5 | 20.7 | |
+| efficiency at the onset (%) | at least 12 (stretch 20) | 58.4 | 51.7 | 31.9 | met at tt, stretch met |
 | rail_low: settled rail, low range at 350 mV (V) | 0.90 to 1.10 | 1.000 | 1.000 | 1.005 | met |
-| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.015 | 1.012 | 1.027 | met |
-| rail_mismatch: 30 samples at tt, mean and 3 sigma (V) | 0.90 to 1.10 | 1.015, 1.001 to 1.030 | | | met |
-| load_step: deviation (mV) | at most 50 | 32.0 | 30.5 | 31.6 | met; carrier ripple 56, 55 and 54 mV peak to peak |
-| lv_stress: largest lv terminal-pair voltage (V) | at most 1.5 | 1.417 | 1.374 | 1.386 | met |
-| startup_time: t95 at 350 mV (us) | at most 30 | 3.8 | 19.2 | 3.0 | met |
-| reference_startup (us) | at most 30 | 5.4 | 18.4 | 3.7 | met |
-| start-up rail peak, vpeak_v (V) | printed | 1.103 | 1.103 | 1.075 | |
-| quiescent (nA) | at most 500 | 469 | 398 | 451 | met at tt |
-| loop_stability: phase margin, light and heavy (deg) | at least 45 | 82.6, 86.9 | 66.4, 87.1 | 85.0, 87.2 | met |
+| rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.015 | 1.011 | 1.027 | met |
+| rail_mismatch: 30 samples at tt, 3 sigma about the mean (V) | 0.90 to 1.10 | 1.001 to 1.028 | | | met |
+| load_step: deviation (mV) | at most 50 | 28.7 | 28.4 | 27.4 | met; carrier ripple 51, 51 and 49 mV peak to peak |
+| lv_stress: largest lv terminal-pair voltage (V), ramped start with fade, stepped start, low range | at most 1.5 | 1.395, 1.315, 1.141 | 1.367, 1.336, 1.088 | 1.365, 1.262, 1.142 | met |
+| startup_time: t95 at 350 mV (us) | at most 30 | 3.9 | 27.7 | 3.1 | met |
+| reference_startup (us) | at most 30 | 5.6 | 24.1 | 3.7 | met |
+| start-up peaks of the rail and vref, vpeak_v and vref_peak_v (V) | printed | 1.095, 0.560 | 1.086, 0.529 | 1.080, 0.589 | |
+| quiescent (nA) | at most 500 | 331 | 274 | 343 | met at tt |
+| loop_stability: phase margin, light and heavy (deg) | at least 45 | 82.5, 87.1 | 61.2, 87.3 | 86.0, 87.6 | met |
 | model_agreement (mV) | at most 20 | | | | model not built |
-| clamp_peak: rail peak, high range (V) | at most 1.40 | 1.388 | 1.334 | 1.362 | met (project row) |
-| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.086 | 0.994 | 1.050 | met (project row) |
-| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.828 | 0.841 | 0.781 | met (project row) |
-| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.963 | 0.923 | 0.994 | missed at ff_hot (project row) |
-| core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 271.1 | | | met with the other blocks as schematics |
+| clamp_peak: rail peak, high range, ramped start with fade (V) | at most 1.40 | 1.380 | 1.349 | 1.356 | met (project row) |
+| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.078 | 0.958 | 1.046 | met (project row) |
+| pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.823 | 0.830 | 0.793 | met (project row) |
+| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.943 | 0.934 | 0.951 | met (project row) |
+| reference_alone: vref t95, reference alone on a 10 us supply ramp (us) | at most 30 | 10.8 | 11.5 | 9.0 | met (project row) |
+| core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 275.3 | | | met on the layout |
 
-The planted faults were caught in the same run: without its start-up device the reference prints ref_t95_us = 999 at tt and ff_hot and 34.1 us at ss_cold, and the unconnected MIM plate fails LVS. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 14.3 us at ff_hot and 999 at tt and ss_cold, where the rail still moves 1.35 and 1.78 mV in the last 10 us of the run. No row holds it.
+Every bench that controls the amplitude held it within 0.61 % of its target (51 checks, mismatch samples included). The planted faults were caught in the same run: without its start-up device the reference prints t95_us = 999 at every corner, the unconnected MIM plate fails LVS, and the deep n-wells tied to vss fail make check-isolbox. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 13.9 us at ff_hot and 999 at tt and ss_cold, where the rail still moves by more than 1 mV in the last 10 us of the run. No row holds it. vref still settles for about 10 us after ready_b falls, with the rail at 1.02 to 1.03 V at tt (doc/design_notes.md).
 
-The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,090 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,800 um2 (`make check-mim`). Its input capacitance is 16.9 pF at tt and 13.8 pF at ss_cold, with 350 mV held on a 1.0 V rail, and the tuning capacitor in benches/coil.inc follows the 17.0 pF measured at tt on the earlier 32.6 pF pumps, 0.1 pF away. The core alone at 350 mV carries 47.9 uA at 0 V and 31.1 uA at 1.05 V at tt, and 13.6 and 10.1 uA at ss_cold, against the 5.6 uA of the onset point (benches/char/core.sp on the extracted netlist of the 962dfa0 clean clone, run by hand at tt and ss_cold).
+The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,094 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,800 um2 (`make check-mim`). With its well junctions the core's input capacitance is 23.9 pF at tt and 21.1 pF at ss_cold with 350 mV held on a 1.0 V rail, with the kit's junction devices (make char-core), and 22.1 pF at tt with zero-bias junctions. The core alone at 350 mV carries 42.3 uA at 0 V and 26.9 uA at 1.05 V at tt, and 9.11 and 6.93 uA at ss_cold, against the 5.6 uA of the onset point (make char-core on the extracted core of 650e9ee). Run by hand with the kit's junction devices, the onset is 280.2 mV at tt and 345.7 mV at ss_cold, the start-up at ss_cold misses its rows, and in the high range at 700 mV the PNPs carry 15.5 uA into the substrate at tt and 128.6 uA at ff_hot (make char-substrate). All three stand in signoff/pending.
 
-Halving the onset bench's slow-ramp rate, from 0.2 to 0.1 mV/us, moved amp_mv at tt by 1.02 mV (runs/onset_rate.md). The crossing and envelope records were run again at commit 3a7cc05. The six crossing corners of benches/crossings.toml met every row that they run except quiescent, a typical-corner row, which was 537 nA at ff_cold (runs/crossings.md). Through a 300 us carrier rise and a 100 us fade to zero the rail came back in both ranges at tt and ss_cold, and ready_b rose again in every fade (runs/envelopes.md). On that slow rise pgood first rose with the rail at 0.874 V (low range) and 0.883 V (high range) at tt, under the 0.90 V of pgood_assert, and this is listed in signoff/pending. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the review of the plan and of the first circuit and where each finding stands, and doc/design_notes.md the design failures met so far.
+The crossings of benches/crossings.toml were run again at 8fa1998. Quiescent is under 500 nA at all six, 386 nA at ff_cold at most, but at ss, 0 C with bcs passives the low-range start-up no longer settles within the 75 us run, and the reference takes 31.3 us (runs/crossings.md, listed in signoff/pending). On a 300 us carrier rise pgood first rose with the rail at 0.924 V (low range) and 0.920 V (high range) at tt (make envelope-rise at 8fa1998, runs/envelopes.md). The half-rate onset check of runs/onset_rate.md and the full envelope records were made on the core before its well junctions and have not been run again. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the reviews and where each finding stands, and doc/design_notes.md the design failures met so far.
 
 ## Tools and commands
 
@@ -102,17 +104,18 @@ The Python measurement scripts in meas/ need numpy, which `make` installs into b
 
 ## Run times
 
-Wall time of each bench run in `bash .ci/run` on a clean clone of 0d8e3bd with 8 cores, read from its run folders (the run's script file made, its log last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS and extraction, and the unit tests run beside both at the start.
+Wall time of each bench run in `bash .ci/run` on a clean clone of 3b7a3f8 with 8 cores, read from its run folders (the run's script file made, its log or post last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS, extraction and faults, and the unit tests run beside both at the start.
 
 | Bench | Simulated time | Runs | Wall time at tt (s) | Core-seconds, all runs |
 |---|---|---|---|---|
-| startup | 60 us calibration + 75 us | 3 | 337 | 989 |
-| onset | about 220 to 240 us, by search, hold until settled | 3 | 508 | 1,534 |
-| settle | 20 us (25 of the 33 runs) to 40 us, until settled | 33 | 72 | 2,263 |
-| loadstep | 70 us | 3 | 178 | 538 |
-| stress | 140 us + 100 us | 3 | 523 | 1,542 |
-| loop | 4 x 45 us | 3 | 408 | 1,200 |
-| reference_startup fault | as startup | 3 | 250 | 772 |
-| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 608 | 608 |
+| startup | 60 us calibration + 75 us | 3 | 150 | 441 |
+| onset | about 220 to 240 us, by search, hold until settled | 3 | 200 | 652 |
+| settle | 20 us to 40 us, until settled | 33 | 33 | 1,126 |
+| loadstep | 70 us | 3 | 100 | 311 |
+| stress | 140 us + 40 us stepped start + 100 us | 3 | 331 | 989 |
+| reference | 120 us, the reference alone | 3 | 4 | 10 |
+| loop | 60 + 50 us calibrations, 2 x 80 us + 2 x 55 us | 3 | 417 | 1,239 |
+| reference fault | as reference | 3 | under 4 | about 10 |
+| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 271 | 271 |
 
-The simulations add up to 9,444 core-seconds (2.6 core-hours) against the budget of 3.5, and the whole of CI took 1,569 s ("ci time" in its log) against 30 minutes. The build took 91 s, the spec check of beiloft 1,174 s and the fault's three start-up runs 302 s after it, with five cores idle; the drawn core's configuration ended at 838 s. The machine's own speed moves these times by a quarter or more between runs. Four clean clones of nearly the same benches took 1,387 s (e351a13), 1,807 s (962dfa0, every run 20 to 40 % slower than in the one before), 1,540 s (3857e50, with the drawn core's run at the lowest priority, since reverted) and 1,569 s (0d8e3bd), with 8,152 to 11,039 core-seconds. So the budget holds with about 230 s to spare on a typical run, and a run as slow as the second can pass 30 minutes by a few seconds. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 9,000 to 12,300 core-seconds in these runs, take about 4,500 to 6,200 s, within CI's 2 hours.
+The simulations add up to about 5,050 core-seconds (1.4 core-hours) against the budget of 3.5, and the whole of CI took 849 s ("ci time" in its log) against 30 minutes. The spec check of beiloft took 782 s, and the drawn core's DRC 84 s, LVS 24 s, extraction 18 s and its two faults 84 s beside it. The same benches ran 1.5 to 2.5 times slower in the clean-clone runs of earlier commits (1,569 s for 0d8e3bd, 1,830 s for 7cddee1), because the machine's own speed moves these times by that much between runs, so the margin on the 30 minutes is about a factor of two. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 5,500 core-seconds here and up to about 14,000 at the slowest speed seen, take about 2,800 to 7,000 s, within CI's 2 hours.
