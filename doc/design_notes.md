@@ -381,3 +381,9 @@ The scratch decks above are not kept in the project. The replay runs the referen
 - **Seen:** in `bash .ci/run` on a clean clone of 481627b, loop_stability had no value at ss_cold and ff_hot. At ss_cold the light point's amplitude control overshot to 393 mV and then pulled the amplitude down to 285 mV while the rail collapsed from 1.0 V to 0.02 V, so the 20 % step was 1.4 nA and the fit was refused. At ff_hot the heavy runs with and without the step differed from their first microsecond (0.84 against 1.37 V at 1 us), so the step's response did not stand clear of their difference.
 - **Cause:** each run started from the state that the run before it left. At ff_hot the heavy run without the step failed both gmin and source stepping and fell back to a transient operating point, while the run with the step, started from another state, converged to a different one. At ss_cold the core with its well junctions has little to spare at 350 mV, and the amplitude control, held after 15 us, had not recovered from its own overshoot. With the control reading both halves of the carrier the amplitude was held at 341.5 mV, still 2.4 % low (scratch runs of the loop bench at ss_cold on both forms of the control).
 - **Fix:** each point first finds its emf with the amplitude control on from a dead rail, as the start-up bench does, and its two runs then start from a reset circuit on that fixed emf, so they share their operating point and their whole trajectory until the step, now at 55 us in the low range and 30 us in the high range. The loop then gives 82.5 and 87.1 degrees at tt, 61.2 and 87.3 at ss_cold and 86.0 and 87.6 at ff_hot, with every amplitude within 0.55 % of its target (signoff sim of loop, extracted core).
+
+## The start-up at ss, 0 C with bcs passives no longer settles
+
+- **Seen:** at the crossing ss_cold_bcs the low-range rail at 350 mV reaches 0.96 V only at 40 us, overshoots to 1.068 V at 50 us and rings by about 2 mV until the end of the 75 us run, so the start-up bench gives it no settled value, and the reference reaches 95 % at 31.3 us (make crossings at 8fa1998, extracted core with zero-bias junctions). On the core without its well junctions the same crossing gave 23.6 us.
+- **Cause:** the well junctions cost the core about a quarter of its current at ss and 0 C, and bcs passives make the pumps smaller, so the core's surplus over the 5 uA load is small all the way up and the light-point loop rings slowly.
+- **Tried:** output_cap at 22 units (176 pF) instead of 25, as a hand edit of the netlist. The rail still did not settle within the run and the reference took 29.5 us, while clamp_peak at tt stayed at 1.381 V (scratch runs of startup at ss_cold_bcs and stress at tt on the netlists of 3b7a3f8). Not kept, because the capacitor does not set the time. The case is listed in signoff/pending (crossing_ss_cold_bcs).
