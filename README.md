@@ -71,7 +71,7 @@ Every bench that controls the amplitude held it within 0.61 % of its target (51 
 
 The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,094 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,800 um2 (`make check-mim`). With its well junctions the core's input capacitance is 23.9 pF at tt and 21.1 pF at ss_cold with 350 mV held on a 1.0 V rail, with the kit's junction devices (make char-core), and 22.1 pF at tt with zero-bias junctions. The core alone at 350 mV carries 42.3 uA at 0 V and 26.9 uA at 1.05 V at tt, and 9.11 and 6.93 uA at ss_cold, against the 5.6 uA of the onset point (make char-core on the extracted core of 650e9ee). Run by hand with the kit's junction devices, the onset is 280.2 mV at tt and 345.7 mV at ss_cold, the start-up at ss_cold misses its rows, and in the high range at 700 mV the PNPs carry 15.5 uA into the substrate at tt and 128.6 uA at ff_hot (make char-substrate). All three stand in signoff/pending.
 
-The crossings of benches/crossings.toml were run again at 8fa1998. Quiescent is under 500 nA at all six, 386 nA at ff_cold at most, but at ss, 0 C with bcs passives the low-range start-up no longer settles within the 75 us run, and the reference takes 31.3 us (runs/crossings.md, listed in signoff/pending). On a 300 us carrier rise pgood first rose with the rail at 0.924 V (low range) and 0.920 V (high range) at tt (make envelope-rise at 8fa1998, runs/envelopes.md). The half-rate onset check of runs/onset_rate.md and the full envelope records were made on the core before its well junctions and have not been run again. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the reviews and where each finding stands, and doc/design_notes.md the design failures met so far.
+The crossings of benches/crossings.toml were run again at 8fa1998. Quiescent is under 500 nA at all six, 386 nA at ff_cold at most, but at ss, 0 C with bcs passives the low-range start-up no longer settles within the 75 us run, and the reference takes 31.3 us (runs/crossings.md, listed in signoff/pending). On a 300 us carrier rise pgood first rose with the rail at 0.924 V (low range) and 0.920 V (high range) at tt (make envelope-rise at 8fa1998, runs/envelopes.md). Halving the onset bench's slow-ramp rate, from 0.2 to 0.1 mV/us, moved amp_mv at tt by 1.04 mV (runs/onset_rate.md). The full envelope records, with their fades, were made on the core before its well junctions and have not been run again. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the reviews and where each finding stands, and doc/design_notes.md the design failures met so far.
 
 ## Tools and commands
 
