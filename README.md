@@ -41,7 +41,7 @@ signoff can't take the kit's junction devices in a drawn cell (its lvs refuses a
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 3b7a3f8 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged and its well junctions as zero-bias capacitors, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt. The only later change to a sign-off bench, 4a24fcb, moves the printing of the stepped start's rail peak from the stress deck to its post, because signoff judged only the post's vpeak_v; the rail peaks of that start were 1.208, 1.237 and 1.182 V in the run.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 2bae326 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml (the clean clone of 3b7a3f8 gave the same figures, and later commits change only documents and signoff/pending). The drawn core is simulated extracted by Magic with its fingers merged and its well junctions as zero-bias capacitors, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit 3b7a3f8 
 | quiescent (nA) | at most 500 | 331 | 274 | 343 | met at tt |
 | loop_stability: phase margin, light and heavy (deg) | at least 45 | 82.5, 87.1 | 61.2, 87.3 | 86.0, 87.6 | met |
 | model_agreement (mV) | at most 20 | | | | model not built |
-| clamp_peak: rail peak, high range, ramped start with fade (V) | at most 1.40 | 1.380 | 1.349 | 1.356 | met (project row) |
+| clamp_peak: rail peak, high range, ramped start with fade and stepped start (V) | at most 1.40 | 1.380, 1.208 | 1.349, 1.237 | 1.356, 1.182 | met (project row) |
 | pgood_assert: rail at first pgood (V) | at least 0.90 | 1.078 | 0.958 | 1.046 | met (project row) |
 | pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.823 | 0.830 | 0.793 | met (project row) |
 | pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.943 | 0.934 | 0.951 | met (project row) |
@@ -104,18 +104,18 @@ The Python measurement scripts in meas/ need numpy, which `make` installs into b
 
 ## Run times
 
-Wall time of each bench run in `bash .ci/run` on a clean clone of 3b7a3f8 with 8 cores, read from its run folders (the run's script file made, its log or post last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS, extraction and faults, and the unit tests run beside both at the start.
+Wall time of each bench run in `bash .ci/run` on a clean clone of 2bae326 with 8 cores, read from its run folders (the run's script file made, its log or post last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS, extraction and faults, and the unit tests run beside both at the start.
 
 | Bench | Simulated time | Runs | Wall time at tt (s) | Core-seconds, all runs |
 |---|---|---|---|---|
-| startup | 60 us calibration + 75 us | 3 | 150 | 441 |
-| onset | about 220 to 240 us, by search, hold until settled | 3 | 200 | 652 |
-| settle | 20 us to 40 us, until settled | 33 | 33 | 1,126 |
-| loadstep | 70 us | 3 | 100 | 311 |
-| stress | 140 us + 40 us stepped start + 100 us | 3 | 331 | 989 |
-| reference | 120 us, the reference alone | 3 | 4 | 10 |
-| loop | 60 + 50 us calibrations, 2 x 80 us + 2 x 55 us | 3 | 417 | 1,239 |
+| startup | 60 us calibration + 75 us | 3 | 158 | 459 |
+| onset | about 220 to 240 us, by search, hold until settled | 3 | 210 | 686 |
+| settle | 20 us to 40 us, until settled | 33 | 31 | 1,100 |
+| loadstep | 70 us | 3 | 105 | 333 |
+| stress | 140 us + 40 us stepped start + 100 us | 3 | 358 | 1,059 |
+| reference | 120 us, the reference alone | 3 | 3 | 10 |
+| loop | 60 + 50 us calibrations, 2 x 80 us + 2 x 55 us | 3 | 454 | 1,339 |
 | reference fault | as reference | 3 | under 4 | about 10 |
-| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 271 | 271 |
+| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 233 | 233 |
 
-The simulations add up to about 5,050 core-seconds (1.4 core-hours) against the budget of 3.5, and the whole of CI took 849 s ("ci time" in its log) against 30 minutes. The spec check of beiloft took 782 s, and the drawn core's DRC 84 s, LVS 24 s, extraction 18 s and its two faults 84 s beside it. The same benches ran 1.5 to 2.5 times slower in the clean-clone runs of earlier commits (1,569 s for 0d8e3bd, 1,830 s for 7cddee1), because the machine's own speed moves these times by that much between runs, so the margin on the 30 minutes is about a factor of two. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 5,500 core-seconds here and up to about 14,000 at the slowest speed seen, take about 2,800 to 7,000 s, within CI's 2 hours.
+The simulations add up to about 5,230 core-seconds (1.45 core-hours) against the budget of 3.5, and the whole of CI took 887 s ("ci time" in its log) against 30 minutes. The spec check of beiloft took 823 s, and the drawn core's DRC 86 s, LVS 67 s, extraction 57 s and its two faults 92 s beside it. The clean clone of 3b7a3f8 took 849 s. The same benches ran 1.5 to 2.5 times slower in the clean-clone runs of earlier commits (1,569 s for 0d8e3bd, 1,830 s for 7cddee1), because the machine's own speed moves these times by that much between runs, so the margin on the 30 minutes is about a factor of two. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 5,700 core-seconds here and up to about 14,000 at the slowest speed seen, take about 2,900 to 7,000 s, which reaches CI's 2 hours only at that slowest speed.
