@@ -115,21 +115,18 @@ def overview(features, folder, path, source):
         else:
             label(axes, middle, left[1] + 1, name, ha="center", va="bottom", fontweight="bold")
 
-    ccr = [device["box"] for device in features["devices"] if device["name"].startswith("MNC")]
+    ccr = [device["box"] for device in features["devices"] if device["name"].startswith(("MNC", "MPC"))]
     if ccr:
-        top = max(box[3] for device in features["devices"]
-                  if device["name"].startswith("MPC") for box in [device["box"]])
-        label(axes, 0.5 * (min(b[0] for b in ccr) + max(b[2] for b in ccr)), top + 2, "CCR",
-              ha="center", va="bottom", fontweight="bold")
+        label(axes, 0.5 * (min(box[0] for box in ccr) + max(box[2] for box in ccr)),
+              max(box[3] for box in ccr) + 2, "CCR", ha="center", va="bottom", fontweight="bold")
     for box in features["deep_nwells"]:
         outline(axes, box, "#862e9c", width=1.0, style="--")
     if features["deep_nwells"]:
         box = features["deep_nwells"][0]
         label(axes, box[2] + 4, box[1], "deep n-well\n(isolated p-well)", va="center",
               color="#862e9c")
-    columns = [box for box in features["pumps"]]
-    outer_left = min(box[0] for box in columns)
-    outer_right = max(box[2] for box in columns)
+    outer_left = min(box[0] for box in features["pumps"])
+    outer_right = max(box[2] for box in features["pumps"])
     label(axes, outer_left - 2, extent[1] + 0.5 * (extent[3] - extent[1]), "MOS capacitors",
           ha="right", va="center", rotation=90)
     label(axes, outer_right + 2, extent[1] + 0.5 * (extent[3] - extent[1]), "MOS capacitors",
