@@ -70,8 +70,9 @@ echo "emf_mv = $&emf_mv"
 echo "settle_us = $&settle_us"
 echo "drift_mv = $&drift_mv"
 
-* a rail still moving by 1 mV in 10 us has no settled value, so none is printed
 wrdata amplitude.dat v(rfp) v(rfn) v(ampset)
+
+* a rail still moving by 1 mV in 10 us has no settled value, so none is printed
 if drift_mv < 1
   let vout_v = rail_late
   echo "vout_v = $&vout_v"

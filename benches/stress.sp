@@ -53,7 +53,6 @@ alter @vstep[pwl] = [ 0 1 1 1 ]
 tran 5n 40u 0 2n
 write stress_step.raw
 let vin = v(rfp) - v(rfn)
-meas tran vpeak_step max v(vout)
 meas tran amp_step_peak max vin
 meas tran amp_step_end max vin from=39u to=40u
 let emf_step_mv = $emf_high_s*1000
@@ -62,7 +61,6 @@ let amp_step_mv = amp_step_end*1000
 echo "emf_step_mv = $&emf_step_mv"
 echo "amp_step_peak_mv = $&amp_step_peak_mv"
 echo "amp_step_mv = $&amp_step_mv"
-echo "vpeak_step_v = $&vpeak_step"
 destroy all
 
 * LOW RANGE AT AMP_LOW FROM 0 V, WITH THE DIP
