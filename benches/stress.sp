@@ -1,4 +1,4 @@
-* beiloft device stress: high range with load steps and a fade, a stepped high-range start, then low range
+* beiloft device stress: high range with load steps and a fade, a stepped high-range start with carrier losses, then low range
 .include $ROOT/cir/beiloft.spice
 .include $ROOT/benches/coil.inc
 .include $ROOT/benches/agc.inc
@@ -11,7 +11,10 @@
 * start-up, and pgood is judged on that dip. The stepped start takes the
 * envelope that the amplitude control held at 55 us in the first run, so the
 * carrier switches on at the emf that holds amp_high and rings up in the tank's
-* own time, with no control.
+* own time, with no control. The same run then loses the carrier four times,
+* each time from a regulated rail: the emf drops to zero in 10 ns, stays off
+* for 15 or 20 us, and comes back at once or over 5 us. A loss this long takes
+* the rail near 0 V but leaves the reference part-charged.
 vampset ampset 0 dc {amp_high}
 vagcon agcon 0 pwl(0 0 10n 1 55u 1 55.01u 0)
 venvfix envfix 0 dc 0
@@ -45,15 +48,18 @@ set emf_high_s = "$&emf_high"
 wrdata fade.dat v(vout) v(pgood)
 destroy all
 
-* STEPPED HIGH-RANGE START
+* STEPPED HIGH-RANGE START, THEN CARRIER LOSSES
+* 15 us off from 40 us, back at once; 15 us off from 80 us, back over 5 us;
+* 20 us off from 125 us, back at once; 20 us off from 170 us, back over 5 us
 alter @vagcon[pwl] = [ 0 0 1 0 ]
 alter venvfix = $emf_high_s
-alter @vfade[pwl] = [ 0 1 1 1 ]
+alter @vfade[pwl] = [ 0 1 40u 1 40.01u 0 55u 0 55.01u 1 80u 1 80.01u 0 95u 0 100u 1 125u 1 125.01u 0 145u 0 145.01u 1 170u 1 170.01u 0 190u 0 195u 1 ]
 alter @vstep[pwl] = [ 0 1 1 1 ]
-tran 5n 40u 0 2n
+stop when time > 40u
+tran 5n 220u 0 2n
 write stress_step.raw
 let vin = v(rfp) - v(rfn)
-meas tran amp_step_peak max vin
+meas tran amp_step_peak max vin from=0 to=40u
 meas tran amp_step_end max vin from=39u to=40u
 let emf_step_mv = $emf_high_s*1000
 let amp_step_peak_mv = amp_step_peak*1000
@@ -61,6 +67,13 @@ let amp_step_mv = amp_step_end*1000
 echo "emf_step_mv = $&emf_step_mv"
 echo "amp_step_peak_mv = $&amp_step_peak_mv"
 echo "amp_step_mv = $&amp_step_mv"
+delete all
+resume
+write stress_loss.raw
+meas tran loss_peak_15_v max v(vout) from=55u to=80u
+meas tran loss_peak_15_ramp_v max v(vout) from=95u to=125u
+meas tran loss_peak_20_v max v(vout) from=145u to=170u
+meas tran loss_peak_20_ramp_v max v(vout) from=190u to=220u
 destroy all
 
 * LOW RANGE AT AMP_LOW FROM 0 V, WITH THE DIP
