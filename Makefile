@@ -137,6 +137,8 @@ onset-rate: netlist extract
 crossings: netlist extract
 	$(SIGNOFF) sim benches/crossings.toml startup settle --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	    --out build/signoff/crossings
+	$(SIGNOFF) sim benches/crossings.toml loss --corner ss_hot,ff_cold --samples 0 -j $(JOBS) \
+	    --at gap=10e-6,15e-6,20e-6,25e-6,30e-6 --at ramp=10e-9,5e-6 --out build/signoff/crossings_loss
 
 envelopes: netlist extract
 	$(SIGNOFF) sim benches/crossings.toml envelope --corner tt,ss_cold -j $(JOBS) --out build/signoff/envelope_low

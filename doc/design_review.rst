@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. A second review of the plan
 added four cases (S1 to S4), a review of the first circuit nine more (V1 to
-V9), and a review of the corners design with its drawn core nine more (W1 to
-W9). Each finding below names its failing case, the fix taken into the design,
-the run or test that covers it, and where it stands. Figures come from the
+V9), a review of the corners design with its drawn core nine more (W1 to
+W9), and a later stress run one more (X1). Each finding below names its
+failing case, the fix taken into the design, the run or test that covers it,
+and where it stands. Figures come from the
 sign-off configuration signoff/beiloft.toml run as `signoff run` or
 `signoff sim` at the named corner, with the drawn core extracted where it
 exists and the other blocks as schematics.
@@ -37,7 +38,7 @@ exists and the other blocks as schematics.
        shunt gate above about 1.25 V; under 100 nA at 1.10 V at ff_hot (72 nA in
        benches/char/shunt.sp).
      - stress, high range from 0 V, project row clamp_peak. Met: rail peak
-       1.33, 1.27 and 1.20 V. The clamp still lags about 6 us on a fast ramp.
+       1.33, 1.27 and 1.20 V. Carrier losses: X1.
    * - R3
      - Low range, 350 mV, ss_cold: a core sized for the onset alone charges
        165 pF to 0.95 V in 47 to 55 us.
@@ -119,7 +120,7 @@ exists and the other blocks as schematics.
      - high
      - hold is a weak pull-down (two 0.3/4 um NMOS over 5 Mohm) that the OTA
        cannot beat and the clamp sensor can.
-     - benches/char/shunt.sp: 150 uA clamped at 1.29, 1.30 and 1.22 V with
+     - benches/char/shunt.sp: 150 uA clamped at 1.29, 1.32 and 1.22 V with
        hold high at tt, ss_cold and ff_hot; stress clamp_peak met.
    * - S3
      - pgood has no thresholds and no falling-edge measurement, so a flag
@@ -318,3 +319,10 @@ exists and the other blocks as schematics.
      - A bench of the reference alone with a row of its own
        (reference_alone), which the fault now aims at.
      - .ci/run on a clean clone (README.md, run times).
+   * - X1
+     - A carrier lost for 15 to 20 us and restored took the high-range rail
+       to 1.53 to 1.58 V.
+     - medium
+     - Sensor capacitors sized with the string's substrate capacitance;
+       smaller M7 and M8.
+     - stress losses at every corner; make crossings.

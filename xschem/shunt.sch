@@ -58,20 +58,21 @@ C {lab_pin.sym} 520 670 2 0 {name=l25 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 520 700 2 0 {name=l26 sig_type=std_logic lab=vout}
 T {feeds the lv branch current into
 diff} 460 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 700 0 0 {name=M8 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 700 0 0 {name=M8 w=0.3u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 730 2 0 {name=l27 sig_type=std_logic lab=diff}
 C {lab_pin.sym} 980 700 0 0 {name=l28 sig_type=std_logic lab=diff}
 C {lab_pin.sym} 1020 670 2 0 {name=l29 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1020 700 2 0 {name=l30 sig_type=std_logic lab=vout}
 T {takes the excess of the hv branch
 above the knee} 960 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 700 0 0 {name=M7 w=20u l=0.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 700 0 0 {name=M7 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 730 2 0 {name=l31 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1480 700 0 0 {name=l32 sig_type=std_logic lab=diff}
 C {lab_pin.sym} 1520 670 2 0 {name=l33 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1520 700 2 0 {name=l34 sig_type=std_logic lab=vout}
-T {copies the excess about 1000 times
-into the gate} 1460 745 0 0 0.2 0.2 {}
+T {copies the excess about 350 times
+into the gate, small so that diff
+swings in well under 1 us} 1460 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=C3 C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1900 670 0 0 {name=l35 sig_type=std_logic lab=diff}
 C {lab_pin.sym} 1900 730 0 0 {name=l36 sig_type=std_logic lab=vss}
@@ -179,14 +180,16 @@ C {lab_pin.sym} 3060 10 0 0 {name=l99 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 3060 70 0 0 {name=l100 sig_type=std_logic lab=n27}
 T {Sensor divider, 28 equal units of about 1.07 Mohm
 (high at 11/28, low at 4/28).} 2360 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 1000 0 0 {name=C4 w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 1000 0 0 {name=C4 w=22u l=22u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2400 970 0 0 {name=l101 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 2400 1030 0 0 {name=l102 sig_type=std_logic lab=high}
-C {sg13g2_pr/cap_cmim.sym} 2700 1000 0 0 {name=C5 w=25u l=25u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1000 0 0 {name=C5 w=22u l=22u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2700 970 0 0 {name=l103 sig_type=std_logic lab=high}
 C {lab_pin.sym} 2700 1030 0 0 {name=l104 sig_type=std_logic lab=low}
-C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=C6 w=33u l=33u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=C6 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3000 970 0 0 {name=l105 sig_type=std_logic lab=low}
 C {lab_pin.sym} 3000 1030 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {C4 : C5 : C6 = 1/17 : 1/7 : 1/4, the inverse of the resistor sections.
-Without them the divider lags by microseconds and the clamp relaxes.} 2360 1090 0 0 0.25 0.25 {}
+T {C4, C5 and C6 make the taps follow a fast rail, together with the string's own
+capacitance to the substrate (about 34 fF a unit). C4 is a little large, so the
+taps lead a rise of 0.1 V/us or more by a few percent. Sized on the rail of a
+carrier lost for 20 us and restored, where the divider alone read 21 % low.} 2360 1090 0 0 0.25 0.25 {}

@@ -29,7 +29,7 @@ The switches run in weak inversion, where the slow corner at 0 C sets their size
 
 The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. Its source degeneration is a string of 16 lv PMOS units of 0.15/4.5 um in triode, short enough that each stays quasi-static when a carrier switched on at full strength steps the rail. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low, the OTA's tail is cut, and the comparator's state is reset. The comparator's own 40 nA tail is never cut, so releasing ready_b does not kick vref or sense.
 
-A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up above about 1.25 V while the regulator is asleep. A hysteretic comparator watches sense (0.54 of the rail) against a filtered copy of vref and drives pgood. It runs on a 40 nA tail and takes 200 nA more only while pgood is low and ready_b has released it, which keeps its rising edge fast, and its hysteresis comes from five more vref-side input units switched in while pgood is high. The rail's reservoir, output_cap, is 25 units of 200/10 um sg13_hv NMOS gate, about 200 pF at 1.0 V, and holds no MIM, because the core's pumps take nearly all the MIM area that the kit allows a chip. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a rail that comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
+A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up while ready_b holds the OTA off. With a steady 150 uA of surplus it holds the rail at 1.29, 1.32 and 1.22 V at tt, ss_cold and ff_hot (benches/char/shunt.sp run by hand on the schematic), and against the 400 to 500 uA that the high range gives after a start or a carrier loss it keeps the rail under the 1.40 V of clamp_peak (Results). The capacitors across its divider allow for the string's own capacitance to the substrate, so the taps follow a rail that comes back from a carrier loss. A hysteretic comparator watches sense (0.54 of the rail) against a filtered copy of vref and drives pgood. It runs on a 40 nA tail and takes 200 nA more only while pgood is low and ready_b has released it, which keeps its rising edge fast, and its hysteresis comes from five more vref-side input units switched in while pgood is high. The rail's reservoir, output_cap, is 25 units of 200/10 um sg13_hv NMOS gate, about 200 pF at 1.0 V, and holds no MIM, because the core's pumps take nearly all the MIM area that the kit allows a chip. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a rail that comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
 
 Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spice, wires them by hand. The rectifier core is drawn by layout/rectifier_core.tcl, a Magic script that places the kit's device generators and draws every wire itself: the CCR pairs common-centroid, LCPp and LCPn mirror images about the CCR, each pump a 5 x 5 array of MIM units with its PMOS capacitor beside it. Every row runs the core extracted by Magic, with its parallel fingers merged by layout/merge_fingers.py into one device each so that it simulates as fast as the schematic. layout/wells.py adds the well junctions to that netlist from the table of drawn wells that the layout script writes, and marks each deep n-well for the kit's KLayout LVS deck, which then extracts both isolboxes.
 
@@ -69,7 +69,7 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit 2bae326 
 
 Every bench that controls the amplitude held it within 0.61 % of its target (51 checks, mismatch samples included). The planted faults were caught in the same run: without its start-up device the reference prints t95_us = 999 at every corner, the unconnected MIM plate fails LVS, and the deep n-wells tied to vss fail make check-isolbox. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 13.9 us at ff_hot and 999 at tt and ss_cold, where the rail still moves by more than 1 mV in the last 10 us of the run. No row holds it. vref still settles for about 10 us after ready_b falls, with the rail at 1.02 to 1.03 V at tt (doc/design_notes.md).
 
-The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,094 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,800 um2 (`make check-mim`). With its well junctions the core's input capacitance is 23.9 pF at tt and 21.1 pF at ss_cold with 350 mV held on a 1.0 V rail, with the kit's junction devices (make char-core), and 22.1 pF at tt with zero-bias junctions. The core alone at 350 mV carries 42.3 uA at 0 V and 26.9 uA at 1.05 V at tt, and 9.11 and 6.93 uA at ss_cold, against the 5.6 uA of the onset point (make char-core on the extracted core of 650e9ee). Run by hand with the kit's junction devices, the onset is 280.2 mV at tt and 345.7 mV at ss_cold, the start-up at ss_cold misses its rows, and in the high range at 700 mV the PNPs carry 15.5 uA into the substrate at tt and 128.6 uA at ff_hot (make char-substrate). All three stand in signoff/pending.
+The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,094 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,474 um2 (`make check-mim`). With its well junctions the core's input capacitance is 23.9 pF at tt and 21.1 pF at ss_cold with 350 mV held on a 1.0 V rail, with the kit's junction devices (make char-core), and 22.1 pF at tt with zero-bias junctions. The core alone at 350 mV carries 42.3 uA at 0 V and 26.9 uA at 1.05 V at tt, and 9.11 and 6.93 uA at ss_cold, against the 5.6 uA of the onset point (make char-core on the extracted core of 650e9ee). Run by hand with the kit's junction devices, the onset is 280.2 mV at tt and 345.7 mV at ss_cold, the start-up at ss_cold misses its rows, and in the high range at 700 mV the PNPs carry 15.5 uA into the substrate at tt and 128.6 uA at ff_hot (make char-substrate). All three stand in signoff/pending.
 
 The crossings of benches/crossings.toml were run again at 8fa1998. Quiescent is under 500 nA at all six, 386 nA at ff_cold at most, but at ss, 0 C with bcs passives the low-range start-up no longer settles within the 75 us run, and the reference takes 31.3 us (runs/crossings.md, listed in signoff/pending). On a 300 us carrier rise pgood first rose with the rail at 0.924 V (low range) and 0.920 V (high range) at tt (make envelope-rise at 8fa1998, runs/envelopes.md). Halving the onset bench's slow-ramp rate, from 0.2 to 0.1 mV/us, moved amp_mv at tt by 1.04 mV (runs/onset_rate.md). The full envelope records, with their fades, were made on the core before its well junctions and have not been run again. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the reviews and where each finding stands, and doc/design_notes.md the design failures met so far.
 
