@@ -11,7 +11,7 @@ JOBS ?= 2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIMULATED := $(filter-out build/sim/rectifier_core.spice,$(CELLS:%=build/sim/%.spice))
 
-.PHONY: all setup netlist layout extract layout-image check-wells check-isolbox check-mim char-core char-substrate startup efficiency onset onset-rate crossings envelopes envelope-rise envelope-plots test unit signoff pending clean
+.PHONY: all setup netlist layout extract layout-image check-wells check-isolbox check-mim char-core char-substrate startup efficiency onset onset-rate crossings crossing-losses envelopes envelope-rise envelope-plots test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -137,6 +137,9 @@ onset-rate: netlist extract
 crossings: netlist extract
 	$(SIGNOFF) sim benches/crossings.toml startup settle --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	    --out build/signoff/crossings
+
+# A high-range carrier lost for 10 to 30 us and restored at once or over 5 us
+crossing-losses: netlist extract
 	$(SIGNOFF) sim benches/crossings.toml loss --corner ss_hot,ff_cold --samples 0 -j $(JOBS) \
 	    --at gap=10e-6,15e-6,20e-6,25e-6,30e-6 --at ramp=10e-9,5e-6 --out build/signoff/crossings_loss
 

@@ -69,9 +69,9 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit 2bae326 
 
 Every bench that controls the amplitude held it within 0.61 % of its target (51 checks, mismatch samples included). The planted faults were caught in the same run: without its start-up device the reference prints t95_us = 999 at every corner, the unconnected MIM plate fails LVS, and the deep n-wells tied to vss fail make check-isolbox. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 13.9 us at ff_hot and 999 at tt and ss_cold, where the rail still moves by more than 1 mV in the last 10 us of the run. No row holds it. vref still settles for about 10 us after ready_b falls, with the rail at 1.02 to 1.03 V at tt (doc/design_notes.md).
 
-The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,094 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,474 um2 (`make check-mim`). With its well junctions the core's input capacitance is 23.9 pF at tt and 21.1 pF at ss_cold with 350 mV held on a 1.0 V rail, with the kit's junction devices (make char-core), and 22.1 pF at tt with zero-bias junctions. The core alone at 350 mV carries 42.3 uA at 0 V and 26.9 uA at 1.05 V at tt, and 9.11 and 6.93 uA at ss_cold, against the 5.6 uA of the onset point (make char-core on the extracted core of 650e9ee). Run by hand with the kit's junction devices, the onset is 280.2 mV at tt and 345.7 mV at ss_cold, the start-up at ss_cold misses its rows, and in the high range at 700 mV the PNPs carry 15.5 uA into the substrate at tt and 128.6 uA at ff_hot (make char-substrate). All three stand in signoff/pending.
+The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,094 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,474 um2 (`make check-mim`). With its well junctions the core's input capacitance is 23.9 pF at tt and 21.1 pF at ss_cold with 350 mV held on a 1.0 V rail, with the kit's junction devices (make char-core), and 22.1 pF at tt with zero-bias junctions. The core alone at 350 mV carries 42.3 uA at 0 V and 26.9 uA at 1.05 V at tt, and 9.11 and 6.93 uA at ss_cold, against the 5.6 uA of the onset point (make char-core on the extracted core of 650e9ee). Run by hand with the kit's junction devices, the onset is 280.2 mV at tt and 345.7 mV at ss_cold, the start-up at ss_cold misses its rows, and in the high range at 700 mV the PNPs carry 16.7 uA into the substrate at tt and 139.8 uA at ff_hot (make char-substrate at 1786f79). All three stand in signoff/pending.
 
-The crossings of benches/crossings.toml were run again at 8fa1998. Quiescent is under 500 nA at all six, 386 nA at ff_cold at most, but at ss, 0 C with bcs passives the low-range start-up no longer settles within the 75 us run, and the reference takes 31.3 us (runs/crossings.md, listed in signoff/pending). On a 300 us carrier rise pgood first rose with the rail at 0.924 V (low range) and 0.920 V (high range) at tt (make envelope-rise at 8fa1998, runs/envelopes.md). Halving the onset bench's slow-ramp rate, from 0.2 to 0.1 mV/us, moved amp_mv at tt by 1.04 mV (runs/onset_rate.md). The full envelope records, with their fades, were made on the core before its well junctions and have not been run again. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the reviews and where each finding stands, and doc/design_notes.md the design failures met so far.
+The crossings of benches/crossings.toml were run again at 1786f79. Quiescent is under 500 nA at all six, 386 nA at ff_cold at most, but at ss, 0 C with bcs passives the low-range start-up no longer settles within the 75 us run, and the reference takes 31.3 us (runs/crossings.md, listed in signoff/pending). A high-range carrier lost for 10 to 30 us and restored at once or over 5 us puts at most 1.344 V on an lv device at ss, 70 C and 1.458 V at ff, 0 C, where the rail reaches 1.453 V (make crossing-losses at 1786f79, runs/crossings.md). On a 300 us carrier rise pgood first rose with the rail at 0.924 V (low range) and 0.920 V (high range) at tt (make envelope-rise at 8fa1998, runs/envelopes.md). Halving the onset bench's slow-ramp rate, from 0.2 to 0.1 mV/us, moved amp_mv at tt by 1.04 mV (runs/onset_rate.md). The full envelope records, with their fades, were made on the core before its well junctions and have not been run again. Every row that is missed, and every part of the specification not built yet, is listed with its reason in signoff/pending. doc/design_review.rst keeps the reviews and where each finding stands, and doc/design_notes.md the design failures met so far.
 
 ## Tools and commands
 
@@ -96,6 +96,7 @@ Other targets:
 | `make char-core`, `make char-substrate` | the core with the kit's junction devices, run by hand at `CORNER` (tt, ss_cold or ff_hot): input capacitance and load line, and the PNPs' substrate current in the high range |
 | `make onset-rate` | the onset bench with the slow ramp at half rate, for the quasi-static check |
 | `make crossings` | startup and settle at sf and fs at 37 C, ss at 70 C, ff at 0 C and with passives opposite the transistors (benches/crossings.toml) |
+| `make crossing-losses` | benches/loss.sp at ss, 70 C and ff, 0 C: a high-range carrier lost for 10 to 30 us and restored at once or over 5 us |
 | `make envelopes` | a slow carrier rise and a long fade to zero in both ranges at tt and ss_cold (benches/envelope.sp) |
 | `make envelope-rise` | the slow rise alone in both ranges at tt, each run cut short soon after pgood first rises |
 | `make envelope-plots` | the event figures of those runs and their plots in runs/envelopes/ (needs matplotlib, which it installs into build/venv) |
