@@ -71,8 +71,8 @@ C {lab_pin.sym} 1480 700 0 0 {name=l32 sig_type=std_logic lab=diff}
 C {lab_pin.sym} 1520 670 2 0 {name=l33 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1520 700 2 0 {name=l34 sig_type=std_logic lab=vout}
 T {copies the excess about 350 times
-into the gate, small so that diff
-swings in well under 1 us} 1460 745 0 0 0.2 0.2 {}
+into the gate, small because only
+the sensor's few nA move diff} 1460 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=C3 C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1900 670 0 0 {name=l35 sig_type=std_logic lab=diff}
 C {lab_pin.sym} 1900 730 0 0 {name=l36 sig_type=std_logic lab=vss}
@@ -191,5 +191,4 @@ C {lab_pin.sym} 3000 970 0 0 {name=l105 sig_type=std_logic lab=low}
 C {lab_pin.sym} 3000 1030 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {C4, C5 and C6 make the taps follow a fast rail, together with the string's own
 capacitance to the substrate (about 34 fF a unit). C4 is a little large, so the
-taps lead a rise of 0.1 V/us or more by a few percent. Sized on the rail of a
-carrier lost for 20 us and restored, where the divider alone read 21 % low.} 2360 1090 0 0 0.25 0.25 {}
+taps lead a rise of 0.1 V/us or more by a few percent.} 2360 1090 0 0 0.25 0.25 {}
