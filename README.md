@@ -29,7 +29,7 @@ The switches run in weak inversion, where the slow corner at 0 C sets their size
 
 The reference is a weak-inversion beta multiplier with a MOS-only core and its own start-up. Its source degeneration is a string of 16 lv PMOS units of 0.15/4.5 um in triode, short enough that each stays quasi-static when a carrier switched on at full strength steps the rail. vref (0.500 V) is the gate-source difference of an sg13_hv and an sg13_lv PMOS, which tracks between the process corners. It also sinks the bias currents of the OTA and the comparator and drives ready_b, which stays high until the bias is near its final value. While ready_b is high, a weak pull-down holds the shunt gate low, the OTA's tail is cut, and the comparator's state is reset. The comparator's own 40 nA tail is never cut, so releasing ready_b does not kick vref or sense.
 
-A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up while ready_b holds the OTA off. With a steady 150 uA of surplus it holds the rail at 1.29, 1.32 and 1.22 V at tt, ss_cold and ff_hot (benches/char/shunt.sp run by hand on the schematic), and against the 400 to 500 uA that the high range gives after a start or a carrier loss it keeps the rail under the 1.40 V of clamp_peak (Results). The capacitors across its divider allow for the string's own capacitance to the substrate, so the taps follow a rail that comes back from a carrier loss. A hysteretic comparator watches sense (0.54 of the rail) against a filtered copy of vref and drives pgood. It runs on a 40 nA tail and takes 200 nA more only while pgood is low and ready_b has released it, which keeps its rising edge fast, and its hysteresis comes from five more vref-side input units switched in while pgood is high. The rail's reservoir, output_cap, is 25 units of 200/10 um sg13_hv NMOS gate, about 200 pF at 1.0 V, and holds no MIM, because the core's pumps take nearly all the MIM area that the kit allows a chip. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a rail that comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
+A five-transistor OTA with a PMOS input pair compares fb (half the rail) with vref and drives the gate of a 400/0.45 um sg13_hv NMOS shunt. An output floor, set by a replica of the shunt, keeps the gate just under the shunt's threshold while the rail is below its target, so the loop does not slew up from 0 V. A 1 pF capacitor from vout to the shunt gate makes the shunt answer fast load steps. A clamp sensor, built on the same hv-against-lv threshold difference, pushes the shunt gate up while ready_b holds the OTA off. With a steady 150 uA of surplus it holds the rail at 1.29, 1.32 and 1.22 V at tt, ss_cold and ff_hot (benches/char/shunt.sp run by hand on the schematic), and through the stress bench's high-range starts and carrier losses, where the surplus is 380 to 470 uA (the shunt current at the loop bench's heavy point), the rail peaks at 1.361 V at most (clamp_peak in Results). The capacitors across its divider allow for the string's own capacitance to the substrate, so the taps follow a rail that comes back from a carrier loss. A hysteretic comparator watches sense (0.54 of the rail) against a filtered copy of vref and drives pgood. It runs on a 40 nA tail and takes 200 nA more only while pgood is low and ready_b has released it, which keeps its rising edge fast, and its hysteresis comes from five more vref-side input units switched in while pgood is high. The rail's reservoir, output_cap, is 25 units of 200/10 um sg13_hv NMOS gate, about 200 pF at 1.0 V, and holds no MIM, because the core's pumps take nearly all the MIM area that the kit allows a chip. Two MIM capacitors across the sense tap divide a little more steeply than the string, so sense runs ahead of a rail that comes back from a dip at 0.25 to 0.4 V/us. A rail sense in the reference raises ready_b again once the rail falls under about 0.73 V at tt (0.62 V at ff_hot, 0.79 V at ss_cold).
 
 Leaf cells are xschem schematics in xschem/, and the top level, cir/beiloft.spice, wires them by hand. The rectifier core is drawn by layout/rectifier_core.tcl, a Magic script that places the kit's device generators and draws every wire itself: the CCR pairs common-centroid, LCPp and LCPn mirror images about the CCR, each pump a 5 x 5 array of MIM units with its PMOS capacitor beside it. Every row runs the core extracted by Magic, with its parallel fingers merged by layout/merge_fingers.py into one device each so that it simulates as fast as the schematic. layout/wells.py adds the well junctions to that netlist from the table of drawn wells that the layout script writes, and marks each deep n-well for the kit's KLayout LVS deck, which then extracts both isolboxes.
 
@@ -41,33 +41,34 @@ signoff can't take the kit's junction devices in a drawn cell (its lvs refuses a
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 2bae326 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml (the clean clone of 3b7a3f8 gave the same figures, and later commits change only documents and signoff/pending). The drawn core is simulated extracted by Magic with its fingers merged and its well junctions as zero-bias capacitors, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 862cb03 with an empty HOME, which ran `signoff run` on signoff/beiloft.toml and signoff/rectifier_core.toml. The drawn core is simulated extracted by Magic with its fingers merged and its well junctions as zero-bias capacitors, and the other blocks as schematics. Corners are tt (37 C), ss_cold (0 C, wcs passives) and ff_hot (70 C, bcs passives), and the mismatch samples are at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | main_tt, onset_amplitude: onset amplitude (mV) | at most 350 | 275.3 | 336.7 | 260.6 | met |
-| start amplitude from a dead rail, start_mv (mV) | printed | 260.6 | 346.9 | 220.5 | |
+| start amplitude from a dead rail, start_mv (mV) | printed | 260.6 | 347.1 | 220.5 | |
 | coil emf at the onset, emf_mv (mV) | printed | 17.7 | 20.5 | 20.7 | |
-| efficiency at the onset (%) | at least 12 (stretch 20) | 58.4 | 51.7 | 31.9 | met at tt, stretch met |
+| efficiency at the onset (%) | at least 12 (stretch 20) | 58.3 | 51.6 | 31.7 | met at tt, stretch met |
 | rail_low: settled rail, low range at 350 mV (V) | 0.90 to 1.10 | 1.000 | 1.000 | 1.005 | met |
 | rail_high: settled rail, high range at 700 mV (V) | 0.90 to 1.10 | 1.015 | 1.011 | 1.027 | met |
 | rail_mismatch: 30 samples at tt, 3 sigma about the mean (V) | 0.90 to 1.10 | 1.001 to 1.028 | | | met |
-| load_step: deviation (mV) | at most 50 | 28.7 | 28.4 | 27.4 | met; carrier ripple 51, 51 and 49 mV peak to peak |
-| lv_stress: largest lv terminal-pair voltage (V), ramped start with fade, stepped start, low range | at most 1.5 | 1.395, 1.315, 1.141 | 1.367, 1.336, 1.088 | 1.365, 1.262, 1.142 | met |
+| load_step: deviation (mV) | at most 50 | 28.6 | 28.4 | 27.5 | met; carrier ripple 51, 51 and 49 mV peak to peak |
+| lv_stress: largest lv terminal-pair voltage (V) in the stress bench's four runs: high-range ramped start with load steps and a fade; stepped high-range start; the stepped start going on to four carrier losses (15 and 20 us, back at once and over 5 us); low range with its dip | at most 1.5 | 1.361, 1.315, 1.347, 1.142 | 1.368, 1.337, 1.346, 1.088 | 1.298, 1.262, 1.296, 1.143 | met |
 | startup_time: t95 at 350 mV (us) | at most 30 | 3.9 | 27.7 | 3.1 | met |
-| reference_startup (us) | at most 30 | 5.6 | 24.1 | 3.7 | met |
-| start-up peaks of the rail and vref, vpeak_v and vref_peak_v (V) | printed | 1.095, 0.560 | 1.086, 0.529 | 1.080, 0.589 | |
+| reference_startup (us) | at most 30 | 5.6 | 24.2 | 3.7 | met |
+| start-up peaks of the rail and vref, vpeak_v and vref_peak_v (V) | printed | 1.096, 0.560 | 1.086, 0.529 | 1.080, 0.589 | |
 | quiescent (nA) | at most 500 | 331 | 274 | 343 | met at tt |
-| loop_stability: phase margin, light and heavy (deg) | at least 45 | 82.5, 87.1 | 61.2, 87.3 | 86.0, 87.6 | met |
+| loop_stability: phase margin, light and heavy (deg) | at least 45 | 82.5, 87.1 | 61.1, 87.4 | 85.9, 87.6 | met |
 | model_agreement (mV) | at most 20 | | | | model not built |
-| clamp_peak: rail peak, high range, ramped start with fade and stepped start (V) | at most 1.40 | 1.380, 1.208 | 1.349, 1.237 | 1.356, 1.182 | met (project row) |
-| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.078 | 0.958 | 1.046 | met (project row) |
+| clamp_peak: rail peak (V) in the stress bench's high-range runs: ramped start with load steps and a fade; stepped start; the stepped start going on to four carrier losses | at most 1.40 | 1.361, 1.170, 1.335 | 1.350, 1.236, 1.324 | 1.298, 1.182, 1.284 | met (project row) |
+| rail peak after each loss, 15 us back at once, 15 us over 5 us, 20 us at once, 20 us over 5 us, loss_peak_*_v (V) | printed | 1.276, 1.334, 1.253, 1.335 | 1.289, 1.324, 1.243, 1.291 | 1.276, 1.271, 1.238, 1.284 | |
+| pgood_assert: rail at first pgood (V) | at least 0.90 | 1.080 | 0.957 | 1.050 | met (project row) |
 | pgood_fall: rail when pgood falls in the low-range dip (V) | 0.75 to 0.88 | 0.823 | 0.830 | 0.793 | met (project row) |
-| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.943 | 0.934 | 0.951 | met (project row) |
+| pgood_rise: rail when pgood returns after the dip (V) | 0.90 to 0.97 | 0.943 | 0.934 | 0.952 | met (project row) |
 | reference_alone: vref t95, reference alone on a 10 us supply ramp (us) | at most 30 | 10.8 | 11.5 | 9.0 | met (project row) |
 | core_onset_tt: onset, drawn core extracted (mV) | at most 350 | 275.3 | | | met on the layout |
 
-Every bench that controls the amplitude held it within 0.61 % of its target (51 checks, mismatch samples included). The planted faults were caught in the same run: without its start-up device the reference prints t95_us = 999 at every corner, the unconnected MIM plate fails LVS, and the deep n-wells tied to vss fail make check-isolbox. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 13.9 us at ff_hot and 999 at tt and ss_cold, where the rail still moves by more than 1 mV in the last 10 us of the run. No row holds it. vref still settles for about 10 us after ready_b falls, with the rail at 1.02 to 1.03 V at tt (doc/design_notes.md).
+Every bench that controls the amplitude held it within 0.61 % of its target (51 checks, mismatch samples included). The stepped start that goes on to the losses has no amplitude control, and its amplitude before the first loss was 700.6, 703.3 and 698.7 mV. The planted faults were caught in the same run: without its start-up device the reference prints t95_us = 999 at every corner, the unconnected MIM plate fails LVS, and the deep n-wells tied to vss fail make check-isolbox. The stress bench also prints recover_us, the time for the rail to settle again after the high-range fade. It is 5.1 us at tt, 9.6 us at ff_hot and 999 at ss_cold, where the rail still moves by more than 1 mV in the last 10 us of the run. No row holds it. vref still settles for about 10 us after ready_b falls, with the rail at 1.02 to 1.03 V at tt (doc/design_notes.md).
 
 The drawn core (layout/rectifier_core.tcl) is clean in the kit's DRC, MIM.gR included, and matches its schematic in LVS. It takes 453,094 um2 (611 x 741 um), of which the eight pumps hold 170,528 um2 of MIM, and the whole IP 173,474 um2 (`make check-mim`). With its well junctions the core's input capacitance is 23.9 pF at tt and 21.1 pF at ss_cold with 350 mV held on a 1.0 V rail, with the kit's junction devices (make char-core), and 22.1 pF at tt with zero-bias junctions. The core alone at 350 mV carries 42.3 uA at 0 V and 26.9 uA at 1.05 V at tt, and 9.11 and 6.93 uA at ss_cold, against the 5.6 uA of the onset point (make char-core on the extracted core of 650e9ee). Run by hand with the kit's junction devices, the onset is 280.2 mV at tt and 345.7 mV at ss_cold, the start-up at ss_cold misses its rows, and in the high range at 700 mV the PNPs carry 16.7 uA into the substrate at tt and 139.8 uA at ff_hot (make char-substrate at 1786f79). All three stand in signoff/pending.
 
@@ -105,18 +106,18 @@ The Python measurement scripts in meas/ need numpy, which `make` installs into b
 
 ## Run times
 
-Wall time of each bench run in `bash .ci/run` on a clean clone of 2bae326 with 8 cores, read from its run folders (the run's script file made, its log or post last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS, extraction and faults, and the unit tests run beside both at the start.
+Wall time of each bench run in `bash .ci/run` on a clean clone of 862cb03 with 8 cores, read from its run folders (the run's script file made, its log or post last written). Each run is one ngspice thread, so the wall time of a run is also its core-seconds. signoff starts 8 runs at a time in the order of the specification's rows, with stress and loop last. signoff/rectifier_core.toml runs beside it on one more core for its simulation, with its DRC, LVS, extraction and faults, and the unit tests run beside both at the start.
 
 | Bench | Simulated time | Runs | Wall time at tt (s) | Core-seconds, all runs |
 |---|---|---|---|---|
-| startup | 60 us calibration + 75 us | 3 | 158 | 459 |
-| onset | about 220 to 240 us, by search, hold until settled | 3 | 210 | 686 |
-| settle | 20 us to 40 us, until settled | 33 | 31 | 1,100 |
-| loadstep | 70 us | 3 | 105 | 333 |
-| stress | 140 us + 40 us stepped start + 100 us | 3 | 358 | 1,059 |
-| reference | 120 us, the reference alone | 3 | 3 | 10 |
-| loop | 60 + 50 us calibrations, 2 x 80 us + 2 x 55 us | 3 | 454 | 1,339 |
+| startup | 60 us calibration + 75 us | 3 | 134 | 394 |
+| onset | about 220 to 240 us, by search, hold until settled | 3 | 183 | 602 |
+| settle | 20 us to 40 us, until settled | 33 | 26 | 1,006 |
+| loadstep | 70 us | 3 | 88 | 281 |
+| stress | 140 us + 220 us stepped start with four carrier losses + 100 us | 3 | 462 | 1,385 |
+| reference | 120 us, the reference alone | 3 | 3 | 8 |
+| loop | 60 + 50 us calibrations, 2 x 80 us + 2 x 55 us | 3 | 376 | 1,120 |
 | reference fault | as reference | 3 | under 4 | about 10 |
-| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 233 | 233 |
+| core_onset_tt (signoff/rectifier_core.toml) | as onset | 1 | 238 | 238 |
 
-The simulations add up to about 5,230 core-seconds (1.45 core-hours) against the budget of 3.5, and the whole of CI took 887 s ("ci time" in its log) against 30 minutes. The spec check of beiloft took 823 s, and the drawn core's DRC 86 s, LVS 67 s, extraction 57 s and its two faults 92 s beside it. The clean clone of 3b7a3f8 took 849 s. The same benches ran 1.5 to 2.5 times slower in the clean-clone runs of earlier commits (1,569 s for 0d8e3bd, 1,830 s for 7cddee1), because the machine's own speed moves these times by that much between runs, so the margin on the 30 minutes is about a factor of two. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 5,700 core-seconds here and up to about 14,000 at the slowest speed seen, take about 2,900 to 7,000 s, which reaches CI's 2 hours only at that slowest speed.
+The simulations add up to about 5,050 core-seconds (1.40 core-hours) against the budget of 3.5, and the whole of CI took 796 s ("ci time" in its log) against 30 minutes. The spec check of beiloft took 739 s, and the drawn core's DRC 255 s, LVS 25 s, extraction 17 s and its two faults 82 s beside it. The carrier losses added 180 us to the stress bench, and it is now the longest bench. This run was about 1.2 times faster than the clean clone of 2bae326 (887 s), judged by the benches that did not change, and the same benches ran 1.5 to 2.5 times slower still in the clean-clone runs of earlier commits (1,569 s for 0d8e3bd, 1,830 s for 7cddee1), because the machine's own speed moves these times by that much between runs, so the margin on the 30 minutes is about a factor of two. On a machine with 2 cores the simulations, DRC, LVS and extraction, about 5,350 core-seconds here and up to about 15,800 at the slowest speed seen (2.95 times this run), take about 2,700 to 7,900 s, which passes CI's 2 hours at that slowest speed.
