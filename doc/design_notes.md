@@ -392,5 +392,5 @@ The scratch decks above are not kept in the project. The replay runs the referen
 
 - **Seen:** in the high range at 700 mV with the 5 uA load, a carrier cut to zero for 15 or 20 us and restored, at once or over 5 us, took the rail to 1.532, 1.533 and 1.577 V at tt, ss_cold and ff_hot, and the largest lv pair to 1.532, 1.534 and 1.577 V (signoff sim of stress at 1c53891, whose stepped start now goes on to lose the carrier four times, extracted core).
 - **Cause:** two parts, read from the tt run with a 20 us loss. During the loss the rail falls to about 0.1 V and ready_b re-arms, and after the return it holds the OTA off for 4 to 6.5 us while the rail climbs at about 0.1 V/us, so the clamp alone must take the high range's surplus of 400 to 500 uA. In DC the clamp holds 150 uA at 1.29 V at tt, but on the returning rail its sensor's high tap sat at 0.31 of a 1.49 V rail instead of 11/28, because C4, C5 and C6 were sized for the resistors alone and the string's own capacitance to the substrate, about 34 fF a unit, loads the taps. The sensor saw its knee only near 1.6 V. Once the taps followed, diff still took about 2 us to fall 0.5 V from the rail, since the sensor's excess is a few nanoamperes and M7 and M8 put about 15 um2 of gate on diff.
-- **Tried:** (1) C4, C5 and C6 at 21, 22 and 26 um, which brought the taps within 3 % of the string ratio on a replay of the tt rail through the shunt cell alone. The peaks fell only to 1.455, 1.511 and 1.295 V (scratch deck of single losses: tt 20 us over 5 us, ss_cold 15 us over 5 us, ff_hot 15 us at once). (2) The same capacitors with M7 at 4u/0.6 um gave 1.405, 1.390 and 1.281 V, over clamp_peak at tt. M7 at 2u/0.6 um with M8 at 0.3u/5 um gave 1.375, 1.388 and 1.280 V, but its mirror ratio of 56 moved the DC clamp at ss_cold from 1.302 to 1.442 V at 150 uA (benches/char/shunt.sp run by hand on the shunt netlist). Neither was kept.
+- **Tried:** (1) C4, C5 and C6 at 21, 22 and 26 um, which brought the taps within 3 % of the string ratio on a replay of the tt rail through the shunt cell alone. The peaks fell only to 1.455, 1.511 and 1.295 V (scratch deck of single losses run with signoff sim on the extracted core: tt 20 us over 5 us, ss_cold 15 us over 5 us, ff_hot 15 us at once; the same deck for the trials below). (2) The same capacitors with M7 at 4u/0.6 um gave 1.405, 1.390 and 1.281 V, over clamp_peak at tt. M7 at 2u/0.6 um with M8 at 0.3u/5 um gave 1.375, 1.388 and 1.280 V, but its mirror ratio of 56 moved the DC clamp at ss_cold from 1.302 to 1.442 V at 150 uA (benches/char/shunt.sp run by hand on the shunt netlist). Neither was kept.
 - **Fix:** C4 at 22 um, C5 at 22 um and C6 at 26 um, so the taps lead a fast rise by a few percent, and M7 at 6u/0.45 um with M8 at 0.3u/8 um, a mirror of about 350 with 5 um2 of gate on diff. The DC clamp with 150 uA is at 1.288, 1.324 and 1.219 V at tt, ss_cold and ff_hot (benches/char/shunt.sp, by hand). The losses then peak at 1.335, 1.324 and 1.284 V, and the largest lv pair of that run is 1.347, 1.346 and 1.296 V (signoff sim of stress on the mended netlists, extracted core). The start-up, quiescent, load-step and loop figures at the three corners stayed within 0.05 us, 1 nA, 0.1 mV and 0.1 degree of those in README.md (signoff sim of each bench on the mended netlists). With the kit's junction devices the start-up at ss_cold still gives a reference t95 of 34.3 us and a rail that first reaches 0.95 V at 45.2 us, the ss_cold_bcs start-up still reaches 0.95 V at 38.7 us with a reference t95 of 31.3 us, and make char-substrate at ff_hot gives 139.8 uA against 136.8 uA before (each run before and after the change on the same tree). At ss, 70 C and ff, 0 C a loss of 10 to 30 us puts at most 1.344 and 1.458 V on an lv device, the second with the rail at 1.453 V, because the clamp with 150 uA sits at 1.383 V at ff, 0 C (make crossing-losses at 1786f79, runs/crossings.md). The shunt cell holds 326 um2 less MIM.
